@@ -35,14 +35,15 @@ XCL1N out1n 0 cap_cmim w=25.77u l=25.77u
 
 * core in its window state
 * Inductors hold the floating reservoir and gates at their operating point and are open at the signal's
-* frequencies. They are noiseless, so only the core's devices add to the output current noise.
+* frequencies (1 MH resonates with the reservoir below 100 Hz, under the sweep). They are noiseless, so only the
+* core's devices add to the output current noise.
 VGATE vgate 0 dc 0.5 ac 1
 VPLATE plate 0 1.6
 XFIA2 xp2 xn2 out2p out2n vcm off off on off vdd 0 fia_core
-LRT2 xfia2.rt vdd 1k
-LRB2 xfia2.rb 0 1k
-LGP2 xfia2.gp vgate 1k
-LGN2 xfia2.gn vgate 1k
+LRT2 xfia2.rt vdd 1Meg
+LRB2 xfia2.rb 0 1Meg
+LGP2 xfia2.gp vgate 1Meg
+LGN2 xfia2.gn vgate 1Meg
 VDRVP xp2 plate dc 0 ac 0
 VDRVN xn2 plate dc 0 ac 0 180
 VOUTP out2p vcmp dc 0
@@ -54,12 +55,12 @@ HOUTN iout iouth VOUTN -1
 
 * the same core with its plates floating, for the gate node's capacitance
 XFIA4 xp4 xn4 out4p out4n vcm off off on off vdd 0 fia_core
-LRT4 xfia4.rt vdd 1k
-LRB4 xfia4.rb 0 1k
-LGP4 xfia4.gp vgate 1k
-LGN4 xfia4.gn vgate 1k
-LXP4 xp4 plate 1k
-LXN4 xn4 plate 1k
+LRT4 xfia4.rt vdd 1Meg
+LRB4 xfia4.rb 0 1Meg
+LGP4 xfia4.gp vgate 1Meg
+LGN4 xfia4.gn vgate 1Meg
+LXP4 xp4 plate 1Meg
+LXN4 xn4 plate 1Meg
 VOUT4P out4p vcm dc 0
 VOUT4N out4n vcm dc 0
 IGATE 0 xfia4.gn dc 0 ac 0

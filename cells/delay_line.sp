@@ -5,7 +5,7 @@
 * Each finger is a copy of the bias block's 2u/4u diode, so the starving current at typical
 * is (ndir + nrep) uA. Keep the sum at 4 when the blend is retuned, otherwise every T_S
 * scales by 4/(ndir + nrep).
-.param ndir=2 nrep=2
+.param ndir=3 nrep=1
 
 * WIN buffer
 XMW1N win_b WIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ input through 1k

@@ -22,8 +22,9 @@ PIXEL = {
     "RST": ("vddh", [(10, 60)]),
     "TX": ("vddh", [(295, 345)]),
 }
-# pixel A resets 50 mV lower than B, so the column moves between their rows as between two ordinary pixels
-RESET_LEVEL = {"A": "vddh+0.1", "B": "vddh"}
+# pixel A's reset line is driven 0.12 V higher, which puts its reset level about 50 mV from B's, as between
+# two ordinary pixels of one column
+RESET_LEVEL = {"A": "vddh+0.12", "B": "vddh"}
 VCAL_HIGH = 1.3
 VCAL_STEP = 0.05
 VCAL_EDGES = (295, 600)

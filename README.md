@@ -18,11 +18,26 @@ the 6-bit window code trims the gain to 4.0 V/V.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic: the hand-written transistor netlists of `cells/` with estimated
+wire loads, simulated by `signoff run signoff/readout.toml` (the run behind this table ended SIGNOFF OPEN).
+Corners are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff, 1.32 V,
+3.6 V, 125 C, bcs). The model and an extracted layout do not exist yet.
 
-Figures marked *schematic* come from the hand-written transistor netlists in `cells/`, with estimated wire
-loads. No figure here comes from an extracted layout or from the model yet, because neither is built; both
-stand in `signoff/pending`.
+| Figure | Limit | Typical | Slow | Fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| Settling of a light step in one row, % of full output | 0.5 | 0.043 | 0.069 | 0.33 | chain | met |
+| Calibration time, clock cycles | 64 | 39.5 | 47.5 | 47.5 | chain | met |
+| Power per column, uW | 60 | 57.6 | | | chain | met |
+| Start-up, reservoir and clamped gates, mV | 1 | 0.0 | 0.0001 | 0.0 | startup | met |
+| Gain after calibration, V/V | 3.88 to 4.12 | 4.078 | 4.194 | 4.077 | gain | missed at slow, pending |
+| Gain spread over 20 mismatch samples, sigma/mean | 1.5% | 0.74% | | | gain | met |
+| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.54 | 1.62 | 0.35 | lin | missed at slow, pending |
+| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 117 | 108 | 136 | noise | met |
+| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 164 | 147 | 191 | noise | missed at typical and fast, pending |
+
+The chain bench also prints the calibrated window: 53 ns at typical, 74 ns at slow and 51 ns at fast (codes 39,
+46 and 52). The noise figures are estimates from `.noise` and the sampled kT/C terms, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
 
 ## Use
 

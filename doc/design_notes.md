@@ -1,0 +1,101 @@
+# Design notes
+
+Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from
+schematic simulations (ngspice 45, IHP SG13G2 models) named in each entry. Nothing here is from an extracted
+layout or from the model, neither of which exists yet.
+
+## Operating point of the inverter pair
+
+Before anything else was sized, a DC bench of one self-biased inverter (PMOS 6u/3u, NMOS 2u/3u) on the full-VDD
+reservoir gave, with the output held at VCM = 0.65 V:
+
+| Corner | Trip point | Current | gm (P + N) | Gate capacitance |
+|---|---|---|---|---|
+| typ, 1.2 V, 27 C | 0.512 V | 10.0 uA | 119 uS | 206 fF |
+| slow, 1.08 V, -40 C | 0.461 V | 3.5 uA | 90 uS | 194 fF |
+| fast, 1.32 V, 125 C | 0.587 V | 18.0 uA | 120 uS | 214 fF |
+
+The current spans about 5:1 over the corners, but gm only 1.33:1, much less than the 2:1 the plan expected,
+because the mobility lost at 125 C cancels the larger overdrive. Two things follow. A pure replica current in
+the delay line would over-correct badly, so the blend leans towards the constant share. And the slow corner's
+gain at a fixed window is about 0.71 of typical once the wcs capacitors are counted, so its calibrated window is
+the longest.
+
+The gate capacitance of a 3 um inverter is about 0.2 pF, so alpha with 1.5 pF coupling capacitors measures
+0.867 (noise bench, typ), below the plan's 0.88. We kept L = 3 um for the low, still thresholds and accepted the
+lower alpha, which costs about 1.5% of gain (trimmed) and a little noise.
+
+The mid-rail switches were checked at 0.65 V: a 2u/2u transmission gate of minimum length passes 13 kOhm at
+slow, where its NMOS half is off (7.5 MOhm) and only the PMOS conducts. The output reset gates are therefore
+16u PMOS with 4u NMOS.
+
+## Column settling held back by the follower's bootstrap
+
+The first chain run at typical left 2 to 6% of the step unsettled. The floating diffusion was only the
+follower's gate, the reset and transfer drains and a wire, so the follower's gate-source capacitance was two
+thirds of it. When the column moves, the floating diffusion follows, and the follower's effective
+transconductance drops to a third: the column's time constant was about 64 ns instead of 21 ns. A 41 fF MIM
+capacitor on the floating diffusion cuts the bootstrap to about a fifth. The conversion gain falls accordingly,
+which suits a high-dynamic-range automotive pixel.
+
+## Gates disturbed by the previous row (review case C1)
+
+With AZ rising at 200 ns, a reset level 0.38 V away from the previous row's moved the reset-side gate, and the
+gate was still 8.6 mV from its trip point when SRST opened at 290 ns. Part of the slowness was the bootstrap
+above. Raising AZ to 100 ns and adding the floating-diffusion capacitor brought the gate movement between
+290 and 595 ns to 0.02 mV in the chain bench, where pixel A's reset level sits 38 mV from pixel B's.
+
+## VBN start-up
+
+The VBN filter (320 kOhm, 5 pF) took 3.5 us to charge from the 1 uA reference alone, and at 7.5 us the column
+current was still 6 uA instead of 9 uA. Bypassing the resistor did not help, because the empty capacitor pulled
+the reference diode down and the reference current was the limit. The fix has two parts: the filter resistor
+is switched out while RST_N is low, and ten copies of the reference diode, fed 20 copies of a 0.5 uA diode,
+charge the capacitor in under 1 us and switch off at release. The first version of this start lost a quarter
+of its current in the enable switch, which sat at the mirror's source; moved to the drain, the start level is
+within 1 mV of the reference's, and VBN is within 0.15 mV of its final value by the search's end.
+
+## Power at typical
+
+The first complete chain run drew 66 uW at typical, against 60 uW. The column sink went from 9 to 7.5 uA
+(the follower keeps about 150 uS), and the cascode bias, which had its own 1 uA through a PMOS mirror, now comes
+from a diode stacked on the reference, so it draws no current of its own. The chain bench then gave 57.8 uW.
+
+## The testbench's photodiode
+
+A photodiode modelled as a plain capacitor behind the transfer gate never empties: the transfer gate ends each
+transfer in subthreshold, and the charge that is still moving after 50 ns differs from what has moved after
+500 ns by a few percent of the signal. That showed up as a 2 to 6% settling error that a pinned photodiode would
+not have. The testbench's model now holds the light's charge separately and drains it through the transfer gate
+while TX is high, and the pixel's transfer gate has no source junction of its own, since its source is the
+photodiode. A non-linear capacitor model of the photodiode was tried first, and ngspice could not start it
+(timestep too small at 12 ps).
+
+## Noise bench
+
+The first `.noise` runs aborted because the input sources had no AC value. The noiseless inductors that hold the
+window-state core at its operating point first had 1 kH, which resonated with the gate and reservoir capacitance
+near 3 kHz and added a spurious peak; with 1 MH the resonance sits below the sweep's 1 kHz start.
+
+## Starving blend and the slow corner
+
+With the plan's even blend (two fingers from VBND, two from VBNR), the search settled on codes 37 (slow), 41
+(typical) and 62 (fast) in the gain bench, so the fast corner had almost no code left for mismatch. The replica
+current spans 0.55 to 1.6 uA here, while gm barely moves, so the replica share over-corrects, as the operating
+point table predicted. Three fingers from VBND and one from VBNR gave codes 46, 39 and 52.
+
+At the slow corner the calibrated window is about 74 ns, at the 75 ns that WIN allows (gain bench, slow). The
+inverters' gm there is 0.76 of typical and the wcs capacitors add 10% to C_L, so the window that gives 4.0 V/V
+is as long as the row allows, and mismatch has no room left. More gm at slow costs inverter current, which the
+power limit does not leave room for at present. This stays open.
+
+## Offset from the signal sample
+
+The gain bench's slope between 10 and 40 mV exceeds the calibrated 4.0 by 1.7% at typical and 5% at slow,
+because the output has an offset (about -3 mV at typical and -8 mV at slow) that the calibration on the 50 mV
+VCAL step takes for gain. A run with a 0 mV step at slow traced it to the samplers' opening steps. SRST opens
+305 ns before AZ releases the gates, so the clamp absorbs its step completely and the step ends up stored on
+XP. SSIG opens only 5 ns before AZ releases, so most of its step is still on the gate when the gate is
+released, and the two samples differ by 1.2 mV. Slower switch edges made it worse (24 mV at the output),
+because the NMOS and PMOS halves then turn off at different moments. This stays open; the candidates are an
+equal history for both samples (a matching step on XP at 590 ns) or much smaller samplers.
