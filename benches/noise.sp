@@ -1,5 +1,8 @@
 * noise: .noise of the column with its bias and the clamped input, of the core in its window state, and the capacitances for the kT/C terms
 .csparam vdd = {vdd}
+* The operating point with three floating cores fails at the slow process at 27 C without a tiny shunt on every
+* node; 10 TOhm adds less than a femtoampere of current noise.
+.option rshunt=1e13
 
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}

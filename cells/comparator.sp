@@ -18,8 +18,6 @@ XMDP2 ck ckn VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4
 XMDN2 ck ckn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * tail enable, dropped once the latch has decided
-* Stopping the first stage keeps dx and dy above the pair sources, so the input devices never reach triode
-* and their channel charge does not kick OUTP and OUTN when the stage resets.
 XME1 enb ck VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XME2 enb lpb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XME3 enb lnb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
@@ -63,8 +61,8 @@ XMR1 dx ck VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1
 XMR2 dy ck VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * second stage, PMOS inputs on the integrating nodes
-* The inputs use L = 2 um for a low threshold, so the latch fires while dx and dy are still well above the
-* pair-A source at the slow corner.
+* The inputs use L = 2 um for a low threshold, so the latch fires while dx and dy are still above the pair-A
+* source at the slow corner.
 XMI1 lp dx VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u $ 0.12 mV at the input per sigma
 XMI2 ln dy VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
 XMN1 lp ln VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u $ 0.13 mV at the input per sigma
@@ -73,7 +71,7 @@ XMZ1 lp ckn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u p
 XMZ2 ln ckn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * latch output buffers
-* They keep the enable and SR latch edges off lp and ln, which sit near ground with only a few fF on them.
+* They keep the enable and SR latch edges off lp and ln while these are still resolving.
 XMQ1 lpb lp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XMQ2 lpb lp VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XMQ3 lnb ln VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u

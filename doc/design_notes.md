@@ -99,3 +99,52 @@ XP. SSIG opens only 5 ns before AZ releases, so most of its step is still on the
 released, and the two samples differ by 1.2 mV. Slower switch edges made it worse (24 mV at the output),
 because the NMOS and PMOS halves then turn off at different moments. This stays open; the candidates are an
 equal history for both samples (a matching step on XP at 590 ns) or much smaller samplers.
+
+## Delay line
+
+These runs were made on the delay line alone, with ideal bias currents standing in for VBND and VBNR (scratch
+decks, not benches of the sign-off configuration).
+
+- Switching the mirror's drain on and off at each window start kicked VBND and VBNR by about 40 mV and moved
+  T_S(0) by 5 ns. The mirror now runs all the time and its current is steered into the timing node or to VDD,
+  which costs about 4 uA of steady current.
+- Bit capacitors drawn as single rectangles weighed too much at small codes, because the kit's model adds
+  40 aF per um of edge (0.31 LSB of DNL at 31 to 32). Every bit is now built from unit capacitors of 4.7 fF.
+- Pull-ups on the off bits switched at the window's start and put about 3 fC on the timing node (a bow of
+  0.22 LSB). The off bits' bottom plates are now tied to the timing node by a static PMOS.
+- A minimum-length steering switch left the mirror's drain far above the bias diode's, so the current was 9%
+  high at typical and 15% at fast. The steering switches are now 0.15/2 um.
+- The trip latch now resets the timing node at once, which stopped a -15 mV kick on VBNR at fast.
+
+With the finished cell: T_S(63)/T_S(0) is 2.41 at every corner, the largest step is 2.26% (code 0 to 1, slow),
+RND adds half a step within 0.01 LSB, and the S/SB skew is under 0.12 ns.
+
+## Comparator
+
+These runs were made on the comparator alone (scratch decks).
+
+- A StrongARM whose latch NMOS sit on the two separate input pairs could not regenerate with microampere
+  tails: pair A's source sits near 0.5 V, so the latch's sources cannot fall far enough, and at slow it did not
+  decide at all. The comparator is therefore two-stage: the pairs integrate onto dx and dy, and a separate
+  PMOS-input latch decides. This departs from the StrongARM that the specification names, and stands in the
+  pending list.
+- A switch in series with the tail mirror dumped charge into the mirror's gate (tails 2.3 times high and 5%
+  apart). The tails now run all through calibration and are steered to VDD between decisions.
+- The tails differed by 4% because their drains sit 0.18 V apart, which let the common-mode kick into the
+  decision; tail B is 4% wider.
+- Mirror devices of different widths showed the narrow-width effect (a ratio 2 times off); every mirror device
+  is now made of 2 um fingers.
+- The offset sigma is 0.64 to 0.66 mV in Monte Carlo runs with the kit's mismatch models (20 to 40 runs per
+  corner). The four 26/5.5 um input devices load OUTP and OUTN with about 0.175 pF, against the plan's 0.1 pF,
+  which a 0.8 mV offset does not allow.
+
+## Search logic
+
+- `ngspice vlnggen` takes Verilator's options as its own unless they follow `--`, names its output after the
+  first `.v` file, and exits 0 when Verilator fails. The make rule copies the wrapper to a `.v` name and checks
+  that the library appeared.
+- Across two `tran` runs in one session, the co-simulation shim kept its record of the outputs while d_cosim
+  restarted them at 0, so an output that was 1 at the first evaluation stayed low. The wrapper passes cal
+  inverted and the testbench include inverts it back.
+- A missing library does not stop ngspice (it warns and the outputs sit at 0), so every bench that uses the
+  search measures DONE rising, which voids the run when the search never ran.
