@@ -58,7 +58,9 @@ and its part stands in ``signoff/pending``.
        0.15 V at full swing.
      - serious
      - Full-VDD reservoir and VCM at mid-rail.
-     - The operating-point runs of the design notes; the lin bench at the fast corner (row linearity).
+     - The op bench prints the trip point, the inverter current, the output reset switch at VCM, the gain at
+       code 32 and the rails' margins over the outputs at the end of a full-scale window, at each corner; the
+       lin bench at the fast corner (row linearity).
    * - R7
      - Leaving out the droop and alpha put T_S near 50 ns at typical, and T_S(63) could pass 720 ns.
      - moderate
@@ -107,7 +109,7 @@ and its part stands in ``signoff/pending``.
      - At the fast corner the input NMOS sits at its knee at full swing, 0.1 to 0.25% INL.
      - moderate
      - Headroom budgeted as Vdsat + 3 U_T per side at full swing; VCM at 0.65 V.
-     - The lin bench at the fast corner (row linearity).
+     - The op bench's margins at the fast corner and the lin bench at the fast corner (row linearity).
    * - C1
      - The gates float from 595 ns until AZ rises, so a row whose reset level differs from the previous row's
        moves the reset-side gate, and the reset sample is taken before it is back.

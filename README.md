@@ -25,18 +25,20 @@ Corners are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wc
 
 | Figure | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Settling of a light step in one row, % of full output | 0.5 | 0.043 | 0.069 | 0.33 | chain | met |
-| Calibration time, clock cycles | 64 | 39.5 | 47.5 | 47.5 | chain | met |
-| Power per column, uW | 60 | 57.6 | | | chain | met |
+| Settling of a light step in one row, % of full output | 0.5 | 0.14 | 0.24 | 0.45 | chain | met |
+| Calibration time, clock cycles | 64 | 39.5 | 39.5 | 47.5 | chain | met |
+| Power per column, uW | 60 | 57.7 | | | chain | met |
 | Start-up, reservoir and clamped gates, mV | 1 | 0.0 | 0.0001 | 0.0 | startup | met |
-| Gain after calibration, V/V | 3.88 to 4.12 | 4.078 | 4.194 | 4.077 | gain | missed at slow, pending |
-| Gain spread over 20 mismatch samples, sigma/mean | 1.5% | 0.74% | | | gain | met |
+| Gain after calibration, V/V | 3.88 to 4.12 | 4.083 | 4.152 | 4.064 | gain | missed at slow, pending |
+| Gain spread over 20 mismatch samples, sigma/mean | 1.5% | 0.69% | | | gain | met |
 | Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.54 | 1.62 | 0.35 | lin | missed at slow, pending |
-| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 117 | 108 | 136 | noise | met |
-| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 164 | 147 | 191 | noise | missed at typical and fast, pending |
+| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 117 | 108 | 135 | noise | met |
+| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 163 | 147 | 190 | noise | missed at typical and fast, pending |
 
-The chain bench also prints the calibrated window: 53 ns at typical, 74 ns at slow and 51 ns at fast (codes 39,
-46 and 52). The noise figures are estimates from `.noise` and the sampled kT/C terms, because ngspice has no
+The chain bench also prints the calibrated window: 54 ns at typical (code 41), 75 ns at slow, where the search
+runs out of code at 63 and WIN clips the window, and 52 ns at fast (code 54). In the chain bench the row before
+the lit row reads another pixel whose reset level lies 37 to 62 mV away, which is what the settling figures
+include. The noise figures are estimates from `.noise` and the sampled kT/C terms, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
 ## Use

@@ -25,6 +25,17 @@ The gate capacitance of a 3 um inverter is about 0.2 pF, so alpha with 1.5 pF co
 0.867 (noise bench, typ), below the plan's 0.88. We kept L = 3 um for the low, still thresholds and accepted the
 lower alpha, which costs about 1.5% of gain (trimmed) and a little noise.
 
+The integrator's margins were checked on the core alone with an ideal window (scratch runs, 50 mV in). At fast,
+with a 51 ns window, the outputs end at 0.776 and 0.551 V while the reservoir has drooped to 1.253 and 0.051 V,
+so the rising side's PMOS keeps about 0.47 V across it and the falling side's NMOS about 0.49 V. Both overdrives
+are near 0.4 V there, so the fast corner runs at the edge of the budget's Vdsat + 3 U_T (R15), which agrees with
+its linearity of 0.35% (lin bench). At slow the same margins exceed 0.3 V.
+
+The op bench holds the code at 32 with no search and reads a 50 mV column step: 3.59 V/V at typical, 3.32 at
+slow and 3.14 at fast, a spread of 1.14:1 against the plan's 1.8:1 (op bench, schematic, offset included). Its
+first version left the comparator out and read 14% high, because the comparator's input pairs are about a
+seventh of C_L.
+
 The mid-rail switches were checked at 0.65 V: a 2u/2u transmission gate of minimum length passes 13 kOhm at
 slow, where its NMOS half is off (7.5 MOhm) and only the PMOS conducts. The output reset gates are therefore
 16u PMOS with 4u NMOS.
@@ -43,7 +54,9 @@ which suits a high-dynamic-range automotive pixel.
 With AZ rising at 200 ns, a reset level 0.38 V away from the previous row's moved the reset-side gate, and the
 gate was still 8.6 mV from its trip point when SRST opened at 290 ns. Part of the slowness was the bootstrap
 above. Raising AZ to 100 ns and adding the floating-diffusion capacitor brought the gate movement between
-290 and 595 ns to 0.02 mV in the chain bench, where pixel A's reset level sits 38 mV from pixel B's.
+290 and 595 ns to 0.04 mV at typical in the chain bench, where pixel A's reset level sits 53 mV from pixel B's
+(0.17 mV at slow with 62 mV). The previous row still shows in the settling figure: with pixel A 38 mV away the
+typical settling error was 0.04%, with 53 mV it is 0.14%, and at fast it is 0.45% of full output.
 
 ## VBN start-up
 
@@ -53,7 +66,8 @@ the reference diode down and the reference current was the limit. The fix has tw
 is switched out while RST_N is low, and ten copies of the reference diode, fed 20 copies of a 0.5 uA diode,
 charge the capacitor in under 1 us and switch off at release. The first version of this start lost a quarter
 of its current in the enable switch, which sat at the mirror's source; moved to the drain, the start level is
-within 1 mV of the reference's, and VBN is within 0.15 mV of its final value by the search's end.
+within 1 mV of the reference's, and VBN is within 0.15 mV of its final value by the search's end. The bias
+block takes RST_N for this, a port that the plan's table does not list.
 
 ## Power at typical
 
@@ -82,12 +96,13 @@ near 3 kHz and added a spurious peak; with 1 MH the resonance sits below the swe
 With the plan's even blend (two fingers from VBND, two from VBNR), the search settled on codes 37 (slow), 41
 (typical) and 62 (fast) in the gain bench, so the fast corner had almost no code left for mismatch. The replica
 current spans 0.55 to 1.6 uA here, while gm barely moves, so the replica share over-corrects, as the operating
-point table predicted. Three fingers from VBND and one from VBNR gave codes 46, 39 and 52.
+point table predicted. Three fingers from VBND and one from VBNR gave codes 46, 39 and 52. With the finished
+comparator, whose input pairs add about 0.175 pF to C_L, the codes became 63, 41 and 54 (chain bench).
 
-At the slow corner the calibrated window is about 74 ns, at the 75 ns that WIN allows (gain bench, slow). The
-inverters' gm there is 0.76 of typical and the wcs capacitors add 10% to C_L, so the window that gives 4.0 V/V
-is as long as the row allows, and mismatch has no room left. More gm at slow costs inverter current, which the
-power limit does not leave room for at present. This stays open.
+At the slow corner the search now runs out of code: at 63 the window is clipped to 75 ns by WIN and the gain
+on VCAL is still below 4.0 V/V (chain and gain benches, slow). The inverters' gm there is 0.76 of typical, the
+wcs capacitors add 10% to C_L and the comparator another 14%. More gm at slow costs inverter current, which the
+power limit (57.7 uW at typical now) leaves little room for. This stays open.
 
 ## Offset from the signal sample
 
@@ -148,3 +163,10 @@ These runs were made on the comparator alone (scratch decks).
   inverted and the testbench include inverts it back.
 - A missing library does not stop ngspice (it warns and the outputs sit at 0), so every bench that uses the
   search measures DONE rising, which voids the run when the search never ran.
+
+## Run times
+
+One thread per run, measured here while other runs shared the machine: chain about 3 minutes (11 rows),
+gain about 2.5 minutes (10 rows), lin about 4 minutes (17 rows), startup under 30 seconds, noise about 10
+seconds and op about 20 seconds. The whole sign-off run, with the 20 mismatch samples and both planted faults,
+took about 10 minutes on 8 cores.
