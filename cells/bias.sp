@@ -25,6 +25,7 @@ XMFP pcd pc VDDH VDDH sg13_hv_pmos w=2u l=4u m=20 as=0.9p ad=0.9p ps=4.9u pd=4.9
 XMFE vbnf rsthb pcd VDDH sg13_hv_pmos w=4u l=0.45u as=1.8p ad=1.8p ps=8.9u pd=8.9u
 
 * RST_N level shifter
+* minimum lv inverters; the shifter's output drives only the small filter and start switches
 XMI1P rstb RST_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMI1N rstb RST_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.23p ad=0.23p ps=1.9u pd=1.9u
 XMI2P rsti rstb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
@@ -42,6 +43,8 @@ XMCE pc rsth pce VSS sg13_hv_nmos w=1u l=0.45u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMC2 pc pc VDDH VDDH sg13_hv_pmos w=2u l=4u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 
 * constant share for the delay line
+* the delay line mirrors VBND with 2u/4u fingers, so its diode is one such finger; the turning mirror is 2 um long
+* for matching at 1 uA
 * 0.5 uA copy, turned round and doubled by an lv mirror on VDD into the delay line's reference diode
 XMD1 pd vbn0 VSS VSS sg13_hv_nmos w=2u l=4u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMD2 pd pd VDD VDD sg13_lv_pmos w=2u l=2u as=0.9p ad=0.9p ps=4.9u pd=4.9u

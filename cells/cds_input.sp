@@ -2,6 +2,7 @@
 .subckt cds_input COL VCAL CAL XP XN SRST SSIG SX VDD VDDH VSS
 
 * CAL level shifter
+* minimum lv inverters make CAL's two phases for the hv cross-coupled pair
 XMI1P calb CAL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMI1N calb CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.23p ad=0.23p ps=1.9u pd=1.9u
 XMI2P cali calb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
@@ -13,6 +14,7 @@ XMLS1P calhb calh VDDH VDDH sg13_hv_pmos w=0.5u l=2u as=0.23p ad=0.23p ps=1.9u p
 XMLS2P calh calhb VDDH VDDH sg13_hv_pmos w=0.5u l=2u as=0.23p ad=0.23p ps=1.9u pd=1.9u
 
 * phase buffers on VDDH
+* two hv inverters each, about 2 ns edges into the 6u samplers and their dummies; both stages are drivers
 XMS1P srstb SRST VDDH VDDH sg13_hv_pmos w=2u l=0.45u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMS1N srstb SRST VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMS2P srsti srstb VDDH VDDH sg13_hv_pmos w=2u l=0.45u as=0.9p ad=0.9p ps=4.9u pd=4.9u

@@ -9,6 +9,7 @@ XMAZ2P azi azb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
 XMAZ2N azi azb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMAZ3P azbi azi VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
 XMAZ3N azbi azi VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+* ORST drives the four output reset gates and their dummies (about 50 fF)
 XMOR1P orb ORST VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMOR1N orb ORST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMOR2P ori orb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u

@@ -6,8 +6,8 @@ layout or from the model, neither of which exists yet.
 
 ## Operating point of the inverter pair
 
-Before anything else was sized, a DC bench of one self-biased inverter (PMOS 6u/3u, NMOS 2u/3u) on the full-VDD
-reservoir gave, with the output held at VCM = 0.65 V:
+Before anything else was sized, DC runs of one self-biased inverter (PMOS 6u/3u, NMOS 2u/3u, scratch decks) on
+the full-VDD reservoir gave, with the output held at VCM = 0.65 V:
 
 | Corner | Trip point | Current | gm (P + N) | Gate capacitance |
 |---|---|---|---|---|
@@ -23,7 +23,8 @@ the longest.
 
 The gate capacitance of a 3 um inverter is about 0.2 pF, so alpha with 1.5 pF coupling capacitors measures
 0.867 (noise bench, typ), below the plan's 0.88. We kept L = 3 um for the low, still thresholds and accepted the
-lower alpha, which costs about 1.5% of gain (trimmed) and a little noise.
+lower alpha, which costs about 1.5% of gain (trimmed) and a little noise. The op bench now prints the trip
+point and the current of the finished core at each corner (0.513, 0.461 and 0.588 V; 9.4, 4.1 and 15.0 uA).
 
 The integrator's margins were checked on the core alone with an ideal window (scratch runs, 50 mV in). At fast,
 with a 51 ns window, the outputs end at 0.776 and 0.551 V while the reservoir has drooped to 1.253 and 0.051 V,
@@ -36,9 +37,10 @@ slow and 3.14 at fast, a spread of 1.14:1 against the plan's 1.8:1 (op bench, sc
 first version left the comparator out and read 14% high, because the comparator's input pairs are about a
 seventh of C_L.
 
-The mid-rail switches were checked at 0.65 V: a 2u/2u transmission gate of minimum length passes 13 kOhm at
-slow, where its NMOS half is off (7.5 MOhm) and only the PMOS conducts. The output reset gates are therefore
-16u PMOS with 4u NMOS.
+The mid-rail switches were checked at 0.65 V (scratch DC runs): a 2u/2u transmission gate of minimum length
+passes 13 kOhm at slow, where its NMOS half is off (7.5 MOhm) and only the PMOS conducts. The output reset gates
+are therefore 16u PMOS with 4u NMOS, and the op bench reads them at 0.69, 1.96 and 0.28 kOhm (typical, slow,
+fast).
 
 ## Column settling held back by the follower's bootstrap
 
@@ -51,8 +53,8 @@ which suits a high-dynamic-range automotive pixel.
 
 ## Gates disturbed by the previous row (review case C1)
 
-With AZ rising at 200 ns, a reset level 0.38 V away from the previous row's moved the reset-side gate, and the
-gate was still 8.6 mV from its trip point when SRST opened at 290 ns. Part of the slowness was the bootstrap
+With AZ rising at 200 ns (scratch front-end runs), a reset level 0.38 V away from the previous row's moved the
+reset-side gate, and the gate was still 8.6 mV from its trip point when SRST opened at 290 ns. Part of the slowness was the bootstrap
 above. Raising AZ to 100 ns and adding the floating-diffusion capacitor brought the gate movement between
 290 and 595 ns to 0.04 mV at typical in the chain bench, where pixel A's reset level sits 53 mV from pixel B's
 (0.17 mV at slow with 62 mV). The previous row still shows in the settling figure: with pixel A 38 mV away the
@@ -61,7 +63,7 @@ typical settling error was 0.04%, with 53 mV it is 0.14%, and at fast it is 0.45
 ## VBN start-up
 
 The VBN filter (320 kOhm, 5 pF) took 3.5 us to charge from the 1 uA reference alone, and at 7.5 us the column
-current was still 6 uA instead of 9 uA. Bypassing the resistor did not help, because the empty capacitor pulled
+current was still 6 uA instead of 9 uA (scratch transients of the bias block with the column sink). Bypassing the resistor did not help, because the empty capacitor pulled
 the reference diode down and the reference current was the limit. The fix has two parts: the filter resistor
 is switched out while RST_N is low, and ten copies of the reference diode, fed 20 copies of a 0.5 uA diode,
 charge the capacitor in under 1 us and switch off at release. The first version of this start lost a quarter
@@ -73,7 +75,7 @@ block takes RST_N for this, a port that the plan's table does not list.
 
 The first complete chain run drew 66 uW at typical, against 60 uW. The column sink went from 9 to 7.5 uA
 (the follower keeps about 150 uS), and the cascode bias, which had its own 1 uA through a PMOS mirror, now comes
-from a diode stacked on the reference, so it draws no current of its own. The chain bench then gave 57.8 uW.
+from a diode stacked on the reference, so it draws no current of its own. The chain bench now gives 57.7 uW.
 
 ## The testbench's photodiode
 
