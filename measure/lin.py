@@ -1,11 +1,10 @@
 """Integral nonlinearity of the lin bench: the largest deviation from a best-fit line, in % of full output."""
 
 import re
-import sys
 
 import numpy as np
 
-from measure.logread import MeasureError, read_text, run_dir, to_float
+from measure.logread import MeasureError, read_text, run_dir, run_post, to_float
 
 POINT = re.compile(r"^lin point (\S+): in_mv (\S+) vod_v (\S+)\s*$")
 POINTS_EXPECTED = 9
@@ -56,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"lin: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("lin", main)

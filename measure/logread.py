@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -35,3 +36,12 @@ def to_float(token, where):
     if value != value or value in (float("inf"), float("-inf")):
         raise MeasureError(f"{where}: '{token}' is not finite")
     return value
+
+
+def run_post(name, main):
+    """Run a post script's main, turning a measurement error into a message and a failing exit."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,11 +8,10 @@ sampled when those switches open.
 """
 
 import os
-import sys
 
 import numpy as np
 
-from measure.logread import MeasureError, read_text, run_dir, to_float
+from measure.logread import MeasureError, read_text, run_dir, run_post, to_float
 
 BOLTZMANN = 1.380649e-23
 CDS_INTERVAL_S = 300e-9
@@ -110,8 +109,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("noise", main)
