@@ -15,14 +15,14 @@ the full-VDD reservoir gave, with the output held at VCM = 0.65 V:
 | slow, 1.08 V, -40 C | 0.461 V | 3.5 uA | 90 uS | 194 fF |
 | fast, 1.32 V, 125 C | 0.587 V | 18.0 uA | 120 uS | 214 fF |
 
-The current spans about 5:1 over the corners, but gm only 1.33:1, much less than the 2:1 the plan expected,
+The current spans about 5:1 over the corners, but gm only 1.33:1, much less than the 2:1 expected at the outset,
 because the mobility lost at 125 C cancels the larger overdrive. Two things follow. A pure replica current in
 the delay line would over-correct badly, so the blend leans towards the constant share. And the slow corner's
 gain at a fixed window is about 0.71 of typical once the wcs capacitors are counted, so its calibrated window is
 the longest.
 
 The gate capacitance of a 3 um inverter is about 0.2 pF, so alpha with 1.5 pF coupling capacitors measures
-0.867 (noise bench, typ), below the plan's 0.88. We kept L = 3 um for the low, still thresholds and accepted the
+0.867 (noise bench, typ), below the 0.88 budgeted for it. We kept L = 3 um for the low, still thresholds and accepted the
 lower alpha, which costs about 1.5% of gain (trimmed) and a little noise. The op bench now prints the trip
 point and the current of the finished core at each corner (0.513, 0.461 and 0.588 V; 9.4, 4.1 and 15.0 uA).
 
@@ -33,7 +33,7 @@ are near 0.4 V there, so the fast corner runs at the edge of the budget's Vdsat 
 its linearity of 0.35% (lin bench). At slow the same margins exceed 0.3 V.
 
 The op bench holds the code at 32 with no search and reads a 50 mV column step: 3.59 V/V at typical, 3.32 at
-slow and 3.14 at fast, a spread of 1.14:1 against the plan's 1.8:1 (op bench, schematic, offset included). Its
+slow and 3.14 at fast, a spread of 1.14:1 against a budget of 1.8:1 (op bench, schematic, offset included). Its
 first version left the comparator out and read 14% high, because the comparator's input pairs are about a
 seventh of C_L.
 
@@ -69,7 +69,7 @@ is switched out while RST_N is low, and ten copies of the reference diode, fed 2
 charge the capacitor in under 1 us and switch off at release. The first version of this start lost a quarter
 of its current in the enable switch, which sat at the mirror's source; moved to the drain, the start level is
 within 1 mV of the reference's, and VBN is within 0.15 mV of its final value by the search's end. The bias
-block takes RST_N for this, a port that the plan's table does not list.
+block takes RST_N for this, a port the block was first planned without.
 
 ## Power at typical
 
@@ -95,7 +95,7 @@ near 3 kHz and added a spurious peak; with 1 MH the resonance sits below the swe
 
 ## Starving blend and the slow corner
 
-With the plan's even blend (two fingers from VBND, two from VBNR), the search settled on codes 37 (slow), 41
+With an even blend (two fingers from VBND, two from VBNR), the search settled on codes 37 (slow), 41
 (typical) and 62 (fast) in the gain bench, so the fast corner had almost no code left for mismatch. The replica
 current spans 0.55 to 1.6 uA here, while gm barely moves, so the replica share over-corrects, as the operating
 point table predicted. Three fingers from VBND and one from VBNR gave codes 46, 39 and 52. With the finished
@@ -152,7 +152,7 @@ These runs were made on the comparator alone (scratch decks).
 - Mirror devices of different widths showed the narrow-width effect (a ratio 2 times off); every mirror device
   is now made of 2 um fingers.
 - The offset sigma is 0.64 to 0.66 mV in Monte Carlo runs with the kit's mismatch models (20 to 40 runs per
-  corner). The four 26/5.5 um input devices load OUTP and OUTN with about 0.175 pF, against the plan's 0.1 pF,
+  corner). The four 26/5.5 um input devices load OUTP and OUTN with about 0.175 pF, against a budget of 0.1 pF,
   which a 0.8 mV offset does not allow.
 
 ## Search logic
