@@ -78,6 +78,10 @@ def noise_terms(kelvin, column, core, cl_f, cnode_f, ctot_f, alpha, alpha_gm_s):
     for name, value in (("C_L", cl_f), ("C_node", cnode_f), ("C_tot", ctot_f), ("alpha", alpha), ("alpha gm", alpha_gm_s)):
         if value <= 0:
             raise MeasureError(f"{name} must be positive, got {value:g}")
+    if ctot_f <= cnode_f:
+        raise MeasureError(f"C_tot {ctot_f:g} F is not above C_node {cnode_f:g} F, so the plate was never held")
+    if alpha >= 1:
+        raise MeasureError(f"alpha {alpha:g} is not below 1")
     kt = BOLTZMANN * kelvin
     window = GAIN * cl_f / alpha_gm_s
     core_out = window_variance(core[0], core[1], 0.0, window) / cl_f ** 2

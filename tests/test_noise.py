@@ -75,3 +75,11 @@ def test_post_script(tmp_path):
     del env["SIGNOFF_TEMP"]
     result = subprocess.run([sys.executable, "-m", "measure.noise"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert result.returncode != 0 and "SIGNOFF_TEMP" in result.stderr
+
+
+@pytest.mark.parametrize("cnode_f, alpha", [(1.6e-12, 0.9), (1e-13, 1.2)])
+def test_impossible_capacitances_fail(cnode_f, alpha):
+    # The gate node with its plate held must see more capacitance than with it floating, and alpha is below 1.
+    frequency, psd = read_spectrum(CASES / "noise_white.txt")
+    with pytest.raises(MeasureError):
+        noise_terms(300.15, (frequency, psd), (frequency, psd), 1e-12, cnode_f, 1.6e-12, alpha, 1e-4)

@@ -168,7 +168,7 @@ These runs were made on the comparator alone (scratch decks).
 
 ## Run times
 
-One thread per run, measured here while other runs shared the machine: chain about 3 minutes (11 rows),
-gain about 2.5 minutes (10 rows), lin about 4 minutes (17 rows), startup under 30 seconds, noise about 10
-seconds and op about 20 seconds. The whole sign-off run, with the 20 mismatch samples and both planted faults,
-took about 10 minutes on 8 cores.
+One thread per run, timed here while other runs shared the machine: the chain bench took 3.2 minutes (11
+rows), the startup bench 24 seconds and the noise bench 11 seconds for both temperatures. The gain bench's 21
+runs (nominal and 20 mismatch samples) took 7.7 minutes on 8 cores. The whole sign-off run, with both planted
+faults, took 11 to 12 minutes in the fresh-clone CI runs on 8 cores.
