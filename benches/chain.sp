@@ -56,7 +56,7 @@ XCADCN outn 0 cap_cmim w=25.77u l=25.77u
 set num_threads=1
 save v(outp) v(outn) v(xcol.col) v(xcol.xfia.gp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(xcol.s) i(VDD) i(VDDH)
-tran 0.5n 14500n uic
+tran 0.5n 14230n uic
 
 let half = vdd/2
 set half = $&half
@@ -76,15 +76,15 @@ meas tran code_final find code at=7000n
 echo "code = $&code_final"
 
 * calibrated window in the lit row
-meas tran t_open when v(xcol.s)=$half rise=1 from=7830n
-meas tran t_close when v(xcol.s)=$half fall=1 from=7830n
+meas tran t_open when v(xcol.s)=$half rise=1 from=7800n
+meas tran t_close when v(xcol.s)=$half fall=1 from=7800n
 let ts_ns = (t_close - t_open) * 1e9
 echo "ts_ns = $&ts_ns"
 
 * lit row at 800 ns and its stretched copy, both read at 720 ns after the window opening's row start
 let vod = v(outp) - v(outn)
 meas tran vod_lit find vod at=7920n
-meas tran vod_long find vod at=14480n
+meas tran vod_long find vod at=14210n
 meas tran vod_dark find vod at=7120n
 let settle_error_pct = abs(vod_lit - vod_long) / 0.2 * 100
 echo "settle_error_pct = $&settle_error_pct"

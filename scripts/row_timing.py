@@ -11,10 +11,10 @@ SOURCE_OHMS = 1000
 PHASES = {
     "SRST": ("vddh", [(0, 290)]),
     "SSIG": ("vddh", [(300, 590)]),
-    "SX": ("vddh", [(600, 790)]),
-    "AZ": ("vdd", [(100, 595)]),
-    "ORST": ("vdd", [(600, 630)]),
-    "WIN": ("vdd", [(640, 715)]),
+    "SX": ("vddh", [(600, 795)]),
+    "AZ": ("vdd", [(0, 595), (785, 800)]),
+    "ORST": ("vdd", [(580, 605)]),
+    "WIN": ("vdd", [(610, 715)]),
     "CMPCLK": ("vdd", [(720, 790)]),
 }
 PIXEL = {
@@ -31,7 +31,7 @@ VCAL_EDGES = (295, 600)
 
 # the stretched row: every interval up to the window's opening is ten times longer, the window keeps its length
 STRETCH = 10.0
-WINDOW_OPEN = 640.0
+WINDOW_OPEN = 610.0
 STRETCHED_ROW_NS = 8000.0
 
 
