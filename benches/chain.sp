@@ -91,7 +91,7 @@ echo "settle_error_pct = $&settle_error_pct"
 
 * gain from the column's two samples
 meas tran col_reset find v(xcol.col) at=7489n
-meas tran col_signal find v(xcol.col) at=7789n
+meas tran col_signal find v(xcol.col) at=7779n
 meas tran col_reset_a find v(xcol.col) at=6689n
 let gain_vv = vod_lit / (col_reset - col_signal)
 let swing_mv = (col_reset - col_signal) * 1000

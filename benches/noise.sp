@@ -12,11 +12,16 @@ VOFF off 0 0
 VVCM vcm 0 0.65
 
 * column during the reset sample
-* pixel selected, reset and transfer off, sampler on, core clamped; the photodiode held by its pinning voltage
+* Pixel selected, reset and transfer off, sampler on, core clamped, the photodiode held by its pinning voltage.
+* The floating diffusion is held at its reset level by a noiseless 1 GH inductor (resonance near 20 Hz, under the sweep);
+* a second pixel with its reset on gives that level.
 IBIAS vddh ibias 1u
 RIBIAS vddh ibias 100Meg
 VPD pd 0 1.5
-XPIX pd colt high off high vddh 0 pixel_4t
+XPIX pd colt off off high vddh 0 pixel_4t
+XPIXR pd colr high off off vddh 0 pixel_4t
+VFD fdhold 0 2.6
+LFD xpix.fd fdhold 1G
 R1 colt c1 200
 C1 colt 0 200f
 R2 c1 c2 200
@@ -32,7 +37,7 @@ XLOAD col vbn vbnc 0 col_load
 XBIAS ibias on vbn vbnc vbnd vbnr vdd vddh 0 bias
 VCAL vcal 0 dc 1.3 ac 1
 XCDS col vcal off xp xn high off off vdd vddh 0 cds_input
-XFIA1 xp xn out1p out1n vcm on off off on vdd 0 fia_core
+XFIA1 xp xn out1p out1n vcm on off off vdd 0 fia_core
 XCL1P out1p 0 cap_cmim w=25.77u l=25.77u
 XCL1N out1n 0 cap_cmim w=25.77u l=25.77u
 
@@ -42,7 +47,7 @@ XCL1N out1n 0 cap_cmim w=25.77u l=25.77u
 * core's devices add to the output current noise.
 VGATE vgate 0 dc 0.5 ac 1
 VPLATE plate 0 1.6
-XFIA2 xp2 xn2 out2p out2n vcm off off on off vdd 0 fia_core
+XFIA2 xp2 xn2 out2p out2n vcm off off on vdd 0 fia_core
 LRT2 xfia2.rt vdd 1Meg
 LRB2 xfia2.rb 0 1Meg
 LGP2 xfia2.gp vgate 1Meg
@@ -57,7 +62,7 @@ HOUTP iouth 0 VOUTP 1
 HOUTN iout iouth VOUTN -1
 
 * the same core with its plates floating, for the gate node's capacitance
-XFIA4 xp4 xn4 out4p out4n vcm off off on off vdd 0 fia_core
+XFIA4 xp4 xn4 out4p out4n vcm off off on vdd 0 fia_core
 LRT4 xfia4.rt vdd 1Meg
 LRB4 xfia4.rb 0 1Meg
 LGP4 xfia4.gp vgate 1Meg
@@ -70,7 +75,7 @@ IGATE 0 xfia4.gn dc 0 ac 0
 CHOLD xn4 0 1e-18
 
 * output node for C_L: core idle, ADC capacitor and comparator gates
-XFIA3 xp3 xn3 out3p out3n vcm off off off on vdd 0 fia_core
+XFIA3 xp3 xn3 out3p out3n vcm off off off vdd 0 fia_core
 VXP3 xp3 0 1.6
 VXN3 xn3 0 1.6
 XCL3P out3p 0 cap_cmim w=25.77u l=25.77u
@@ -83,21 +88,25 @@ ICL 0 out3p dc 0 ac 1
 
 .control
 set num_threads=1
+set filetype=ascii
 op
 let trip = v(xfia1.gp)
+let fd = v(xpixr.fd)
 echo "trip_v = $&trip"
+echo "fd_reset_v = $&fd"
 alter VGATE dc = $&trip
+alter VFD dc = $&fd
 
-* column, follower, sink and bias noise across the reset-side coupling capacitor
-noise v(xp, xfia1.gp) VCAL dec 20 1k 10G
+* column, follower, sink, bias and clamped inverter noise across the reset-side coupling capacitor, by device
+noise v(xp, xfia1.gp) VCAL dec 20 1k 10G 1
 setplot noise1
-wrdata noise_column.txt onoise_spectrum
+write noise_column.raw all
 setplot const
 
-* core differential output current noise in the window, A/rtHz on iout
-noise v(iout) VGATE dec 20 1k 10G
+* core differential output current noise in the window, A/rtHz on iout, by device
+noise v(iout) VGATE dec 20 1k 10G 1
 setplot noise3
-wrdata noise_core.txt onoise_spectrum
+write noise_core.raw all
 setplot const
 
 * output load and gate capacitances at 1 MHz

@@ -10,7 +10,7 @@ VONO ono 0 {vdd}
 VOFFO offo 0 0
 VCMO vcmo 0 0.65
 VPLO plo 0 1.6
-XFIAO plo plo outpo outno vcmo ono ono offo ono vddo 0 fia_core
+XFIAO plo plo outpo outno vcmo ono ono offo vddo 0 fia_core
 IPROBE 0 outpo dc 1u
 
 * the gain bench's circuit with the code held at 32 and no search
@@ -34,7 +34,7 @@ CCOL col 0 2p
 XPH srst ssig sx az orst win cmpclk vcal selb rstb txb row_phases
 XBIAS ibias rst_n vbn vbnc vbnd vbnr vdd vddh 0 bias
 XCDS col vcal cal xp xn srst ssig sx vdd vddh 0 cds_input
-XFIA xp xn outp outn vcm az orst s sb vdd 0 fia_core
+XFIA xp xn outp outn vcm az orst s vdd 0 fia_core
 XDEL win codel codel codel codel codel code5 codel s sb vbnd vbnr vdd 0 delay_line
 XCADCP outp 0 cap_cmim w=25.77u l=25.77u
 XCADCN outn 0 cap_cmim w=25.77u l=25.77u

@@ -1,5 +1,5 @@
 * Floating inverter amplifier core with its reservoir
-.subckt fia_core XP XN OUTP OUTN VCM AZ ORST S SB VDD VSS
+.subckt fia_core XP XN OUTP OUTN VCM AZ ORST S VDD VSS
 
 * phase buffers
 * AZ drives the refill switches (about 60 fF of gates) and four transmission gates
@@ -18,26 +18,48 @@ XMOR3P orbi ori VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9
 XMOR3N orbi ori VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 
 * coupling capacitors
-* 1.5 pF for the AZ kT/C term; the top plate faces the gate, which keeps the bottom plate's substrate parasitic on XP/XN
-XCINP gp XP cap_cmim w=31.57u l=31.57u
-XCINN gn XN cap_cmim w=31.57u l=31.57u
-* bottom plate to substrate, wire estimate (about 2% of the plate)
-CwXP XP VSS 30f
-CwXN XN VSS 30f
+* 2.0 pF for the sampled inverter and AZ kT/C terms at 125 C; the top plate faces the gate, which keeps the
+* bottom plate's substrate parasitic on XP/XN
+XCINP gp XP cap_cmim w=36.45u l=36.45u
+XCINN gn XN cap_cmim w=36.45u l=36.45u
 
 * inverters
-* L = 3 um puts both thresholds near their long-channel minimum; W sets about 10 uA at the trip point (typ)
-XMP1 dpp gp rt rt sg13_lv_pmos w=6u l=3u as=2.7p ad=2.7p ps=12.9u pd=12.9u
-XMN1 dnp gp rb VSS sg13_lv_nmos w=2u l=3u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMP2 dpn gn rt rt sg13_lv_pmos w=6u l=3u as=2.7p ad=2.7p ps=12.9u pd=12.9u
-XMN2 dnn gn rb VSS sg13_lv_nmos w=2u l=3u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+* L = 3 um puts both thresholds near their long-channel minimum; W sets about 10 uA at the trip point (typ).
+* Each device is four equal units, drawn in a common-centroid row with the other side's; the PMOS bodies sit
+* on VDD like the NMOS bodies on ground, so both see a like body effect as the reservoir droops.
+XMP1A dpp gp rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP1B dpp gp rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP1C dpp gp rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP1D dpp gp rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMN1A dnp gp rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN1B dnp gp rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN1C dnp gp rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN1D dnp gp rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMP2A dpn gn rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP2B dpn gn rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP2C dpn gn rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP2D dpn gn rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMN2A dnn gn rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN2B dnn gn rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN2C dnn gn rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN2D dnn gn rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+* The PMOS gate area is three times the NMOS's, so a gate follows rt more than rb and the droop drags the
+* whole floating set down, which pushes common-mode charge into the outputs through its parasitics. A MIM of
+* about the NMOS gate's difference to rb evens the pull.
+XCGBP gp rb cap_cmim w=5.94u l=5.94u
+XCGBN gn rb cap_cmim w=5.94u l=5.94u
 
 * window cascodes
 * on-resistance about 1 kOhm, under 20 mV drop at the fast corner's current
-XMPC1 OUTP SB dpp rt sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
-XMNC1 OUTP S dnp VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMPC2 OUTN SB dpn rt sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
-XMNC2 OUTN S dnn VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMPC1 OUTP sbl dpp VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
+XMNC1 OUTP sl dnp VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMPC2 OUTN sbl dpn VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
+XMNC2 OUTN sl dnn VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+* half-size dummies on the outputs, driven the other way, take back the cascodes' channel charge
+XMPC1D OUTP sl OUTP VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMNC1D OUTP sbl OUTP VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPC2D OUTN sl OUTN VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMNC2D OUTN sbl OUTN VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 
 * auto-zero switches
 * transmission gates that pass the trip point at every corner (about 5 kOhm at slow), each with half-size dummies
@@ -61,18 +83,52 @@ XCRES1 rt rb cap_cmim w=48u l=48u
 XCRES2 rt rb cap_cmim w=48u l=48u
 XCRES3 rt rb cap_cmim w=48u l=48u
 XCRES4 rt rb cap_cmim w=48u l=48u
-CwRT rt VSS 60f
-CwRB rb VSS 60f
 
 * refill switches
 * a few ohms of switch against 13.9 pF refills the droop in nanoseconds; the 100 Ohm rsil spreads the surge on VDD
+* Both switches are 20 um wide, so their channel charges at the release are equal and opposite and leave the
+* floating reservoir's common mode where it was.
 XMRP rtr azbi VDD VDD sg13_lv_pmos w=20u l=0.13u as=9p ad=9p ps=40.9u pd=40.9u
 XRRP rt rtr VSS rsil w=2u l=28u b=0
-XMRN rbr azi VSS VSS sg13_lv_nmos w=10u l=0.13u as=4.5p ad=4.5p ps=20.9u pd=20.9u
+XMRN rbr azi VSS VSS sg13_lv_nmos w=20u l=0.13u as=9p ad=9p ps=40.9u pd=40.9u
 XRRN rb rbr VSS rsil w=2u l=28u b=0
 
+* window drive and drain precharge
+* The cascodes follow S through two slow stages, about 2 ns at typical, and the drains are pulled to VCM for
+* exactly that delay (pre = S and not yet the cascodes). Left floating since the release, the drains sit at the
+* rails and would dump their charge onto the outputs when the cascodes open, and the reservoir's common mode
+* settles through this path instead of through the outputs. Both edges of the window move by the same delay,
+* so its length holds, and the inverters draw no extra current before or after the window.
+XMSD1P sd1 S VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMSD1N sd1 S VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.14p ad=0.14p ps=1.5u pd=1.5u
+XMSD2P sd2 sd1 VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMSD2N sd2 sd1 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.14p ad=0.14p ps=1.5u pd=1.5u
+* SBL drives the PMOS cascodes and their dummies (about 50 fF), the last stage before SL the NMOS ones
+XMSD3P sbl sd2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMSD3N sbl sd2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMSD4P sd4 sd2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMSD4N sd4 sd2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.5u pd=1.5u
+XMSD5P sl sd4 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMSD5N sl sd4 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPR1P preb S VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPR2P preb sbl VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPR1N preb S prx VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPR2N prx sbl VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPR3P pre preb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPR3N pre preb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+* transmission gates of a few kOhm at VCM; they settle about 20 fF per drain in a fraction of a nanosecond
+XMPDPN dpp pre VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPDPP dpp preb VCM VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMPNPN dnp pre VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPNPP dnp preb VCM VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMPDNN dpn pre VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPDNP dpn preb VCM VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMPNNN dnn pre VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPNNP dnn preb VCM VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+
 * output reset
-* about 1.5 kOhm at slow, so 1 pF settles to VCM within the 30 ns ORST pulse; half-size dummies on the output side
+* about 2 kOhm at slow, so an output at a rail settles to VCM well within the 25 ns ORST pulse; half-size dummies
+* on the output side
 XMORPN OUTP ori VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
 XMORPP OUTP orbi VCM VDD sg13_lv_pmos w=16u l=0.13u as=7.2p ad=7.2p ps=32.9u pd=32.9u
 XMORPDN OUTP orbi OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
@@ -82,9 +138,4 @@ XMORNP OUTN orbi VCM VDD sg13_lv_pmos w=16u l=0.13u as=7.2p ad=7.2p ps=32.9u pd=
 XMORNDN OUTN orbi OUTN VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMORNDP OUTN ori OUTN VDD sg13_lv_pmos w=8u l=0.13u as=3.6p ad=3.6p ps=16.9u pd=16.9u
 
-* wire estimates on the long internal nets
-CwGP gp VSS 5f
-CwGN gn VSS 5f
-CwOP OUTP VSS 20f
-CwON OUTN VSS 20f
 .ends fia_core

@@ -20,7 +20,7 @@ C6 col VSS 200f
 XLOAD col VBN VBNC VSS col_load
 XBIAS IBIAS RST_N VBN VBNC VBND VBNR VDD VDDH VSS bias
 XCDS col VCAL CAL XP XN SRST SSIG SX VDD VDDH VSS cds_input
-XFIA XP XN OUTP OUTN VCM AZ ORST S SB VDD VSS fia_core
+XFIA XP XN OUTP OUTN VCM AZ ORST S VDD VSS fia_core
 XDEL WIN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RND S SB VBND VBNR VDD VSS delay_line
 XCMP OUTP OUTN THP THN CMPCLK CAL CMP VDD VSS comparator
 .ends readout_column

@@ -10,7 +10,7 @@ SOURCE_OHMS = 1000
 # name: (level, [(rise, fall), ...]) in ns from the row start
 PHASES = {
     "SRST": ("vddh", [(0, 290)]),
-    "SSIG": ("vddh", [(300, 590)]),
+    "SSIG": ("vddh", [(300, 580)]),
     "SX": ("vddh", [(600, 795)]),
     "AZ": ("vdd", [(0, 595), (785, 800)]),
     "ORST": ("vdd", [(580, 605)]),
@@ -101,7 +101,7 @@ def vcal(kinds):
     return lines
 
 
-def phase_block(name, kinds, pixels, selects=None):
+def phase_block(name, kinds, pixels, selects=None, reset_level=RESET_LEVEL):
     ports = list(PHASES) + ["VCAL"]
     for pixel in pixels:
         ports += [f"{p}{pixel}" for p in PIXEL]
@@ -112,7 +112,7 @@ def phase_block(name, kinds, pixels, selects=None):
     for pixel, mask in pixels.items():
         for phase, (level, intervals) in PIXEL.items():
             if phase == "RST":
-                level = RESET_LEVEL[pixel]
+                level = reset_level[pixel]
             rows = selects[pixel] if (selects and phase == "SEL") else mask
             out += pwl(phase + pixel, phase + pixel, level, pulses(kinds, rows, intervals))
     out.append(f".ends {name}")
@@ -138,6 +138,15 @@ def main(path):
     text += phase_block("row_phases", normal, {"B": [True] * len(normal)})
     text += ["", f"* chain rows: 10 ordinary rows (pixel A in row 8, B elsewhere), then B stretched; ends at {chain_end:g} ns"]
     text += phase_block("row_phases_chain", chain, {"A": chain_a, "B": chain_b}, {"A": chain_sel_a, "B": chain_b})
+    # memory: calibration rows, ordinary rows of pixel B, and pixel A overexposed in row 5; both pixels share one
+    # reset level, so only the column level of the row before differs
+    memory = ["normal"] * 11
+    memory_b = [i != 5 for i in range(len(memory))]
+    memory_a = [i <= 5 for i in range(len(memory))]
+    memory_sel_a = [i == 5 for i in range(len(memory))]
+    text += ["", "* memory rows: 11 ordinary rows, pixel A in row 5, B elsewhere"]
+    text += phase_block("row_phases_memory", memory, {"A": memory_a, "B": memory_b},
+                        {"A": memory_sel_a, "B": memory_b}, {"A": "vddh", "B": "vddh"})
     with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")
 
