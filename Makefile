@@ -4,9 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all sim check test timing clean
-all: rtl timing
+all: rtl timing layout
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 timing: benches/row_timing.inc
 benches/row_timing.inc: scripts/row_timing.py

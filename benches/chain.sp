@@ -90,9 +90,9 @@ let settle_error_pct = abs(vod_lit - vod_long) / 0.2 * 100
 echo "settle_error_pct = $&settle_error_pct"
 
 * gain from the column's two samples
-meas tran col_reset find v(xcol.col) at=7489n
+meas tran col_reset find v(xcol.col) at=7479n
 meas tran col_signal find v(xcol.col) at=7779n
-meas tran col_reset_a find v(xcol.col) at=6689n
+meas tran col_reset_a find v(xcol.col) at=6679n
 let gain_vv = vod_lit / (col_reset - col_signal)
 let swing_mv = (col_reset - col_signal) * 1000
 let prev_row_mv = (col_reset_a - col_reset) * 1000
@@ -103,9 +103,9 @@ let dark_mv = vod_dark * 1000
 echo "dark_mv = $&dark_mv"
 
 * trip point of the reset side between the two samples of the lit row
-meas tran gp_290 find v(xcol.xfia.gp) at=7490n
+meas tran gp_280 find v(xcol.xfia.gp) at=7480n
 meas tran gp_595 find v(xcol.xfia.gp) at=7794n
-let trip_move_mv = (gp_290 - gp_595) * 1000
+let trip_move_mv = (gp_280 - gp_595) * 1000
 echo "trip_move_mv = $&trip_move_mv"
 
 * power over the dark and the lit row

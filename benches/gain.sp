@@ -30,9 +30,9 @@ let vcm_error_mv = (vocm_720 - 0.65) * 1000
 echo "vcm_error_mv = $&vcm_error_mv"
 
 * trip point of the reset side between the two samples
-meas tran gp_290 find v(xfia.gp) at=8290n
+meas tran gp_280 find v(xfia.gp) at=8280n
 meas tran gp_595 find v(xfia.gp) at=8594n
-let trip_move_mv = (gp_290 - gp_595) * 1000
+let trip_move_mv = (gp_280 - gp_595) * 1000
 echo "trip_move_mv = $&trip_move_mv"
 
 * calibrated window

@@ -1,6 +1,12 @@
 * Gain and linearity bench circuit: the column as a source, bias, sampler, core, delay line, comparator and the search
 .include $ROOT/benches/row_timing.inc
 .include $ROOT/benches/cal_logic.inc
+
+* The other blocks' schematics, for the analog configuration, where the drawn core is the only listed cell
+.include $ROOT/cells/bias.sp
+.include $ROOT/cells/cds_input.sp
+.include $ROOT/cells/delay_line.sp
+.include $ROOT/cells/comparator.sp
 .csparam vdd = {vdd}
 
 * supplies and references

@@ -76,13 +76,13 @@ meas tran vod_bright find vod at=5520n
 meas tran vod_after_dark find vod at=7120n
 meas tran vod_cal_in find vod at=7920n
 meas tran vod_cal_ref find vod at=8720n
-meas tran rst_ref find v(xcol.col) at=3489n
+meas tran rst_ref find v(xcol.col) at=3479n
 meas tran sig_ref find v(xcol.col) at=3779n
-meas tran rst_out find v(xcol.col) at=2689n
+meas tran rst_out find v(xcol.col) at=2679n
 meas tran sig_out find v(xcol.col) at=2979n
-meas tran rst_bright find v(xcol.col) at=5089n
+meas tran rst_bright find v(xcol.col) at=5079n
 meas tran sig_bright find v(xcol.col) at=5379n
-meas tran rst_after_dark find v(xcol.col) at=6689n
+meas tran rst_after_dark find v(xcol.col) at=6679n
 meas tran sig_after_dark find v(xcol.col) at=6979n
 meas tran col_saturated find v(xcol.col) at=4589n
 
@@ -107,15 +107,15 @@ let memory_pct = max(max(out_pct, bright_pct), max(dark_pct, cal_in_pct))
 echo "memory_pct = $&memory_pct"
 
 * residues on the clamped gates at the end of each sample, against the reference row
-meas tran gp_ref find v(xcol.xfia.gp) at=3489n
+meas tran gp_ref find v(xcol.xfia.gp) at=3479n
 meas tran gn_ref find v(xcol.xfia.gn) at=3779n
-meas tran gp_bright find v(xcol.xfia.gp) at=5089n
+meas tran gp_bright find v(xcol.xfia.gp) at=5079n
 meas tran gn_bright find v(xcol.xfia.gn) at=5379n
-meas tran gp_out find v(xcol.xfia.gp) at=2689n
+meas tran gp_out find v(xcol.xfia.gp) at=2679n
 meas tran gn_out find v(xcol.xfia.gn) at=2979n
-meas tran gp_cal_in find v(xcol.xfia.gp) at=7489n
+meas tran gp_cal_in find v(xcol.xfia.gp) at=7479n
 meas tran gn_cal_in find v(xcol.xfia.gn) at=7779n
-meas tran gp_cal_ref find v(xcol.xfia.gp) at=8289n
+meas tran gp_cal_ref find v(xcol.xfia.gp) at=8279n
 meas tran gn_cal_ref find v(xcol.xfia.gn) at=8579n
 let reset_residue_bright_mv = 1000 * (gp_bright - gp_ref)
 let signal_residue_bright_mv = 1000 * (gn_bright - gn_ref)

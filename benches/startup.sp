@@ -37,15 +37,15 @@ set num_threads=1
 save v(xfia.rt) v(xfia.rb) v(xfia.gp) v(xfia.gn) v(s)
 tran 0.5n 4000n uic
 
-* The first decision after release rests on the reset sample of the release row (290 ns), taken with the gates
+* The first decision after release rests on the reset sample of the release row (280 ns), taken with the gates
 * clamped and the reservoir on its rails; it is compared with the same instant two rows later.
 let vres = v(xfia.rt) - v(xfia.rb)
-meas tran vres_release find vres at=1890n
-meas tran vres_steady find vres at=3490n
-meas tran gp_release find v(xfia.gp) at=1890n
-meas tran gp_steady find v(xfia.gp) at=3490n
-meas tran gn_release find v(xfia.gn) at=1890n
-meas tran gn_steady find v(xfia.gn) at=3490n
+meas tran vres_release find vres at=1880n
+meas tran vres_steady find vres at=3480n
+meas tran gp_release find v(xfia.gp) at=1880n
+meas tran gp_steady find v(xfia.gp) at=3480n
+meas tran gn_release find v(xfia.gn) at=1880n
+meas tran gn_steady find v(xfia.gn) at=3480n
 let vres_error_mv = 1000 * max(abs(vres_release - vres_steady), max(abs(gp_release - gp_steady), abs(gn_release - gn_steady)))
 echo "vres_error_mv = $&vres_error_mv"
 

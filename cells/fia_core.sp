@@ -18,10 +18,11 @@ XMOR3P orbi ori VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9
 XMOR3N orbi ori VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 
 * coupling capacitors
-* 2.0 pF for the sampled inverter and AZ kT/C terms at 125 C; the top plate faces the gate, which keeps the
-* bottom plate's substrate parasitic on XP/XN
-XCINP gp XP cap_cmim w=36.45u l=36.45u
-XCINN gn XN cap_cmim w=36.45u l=36.45u
+* 1.6 pF balances the sampled inverter and AZ kT/C noise at 125 C against the clamp's time constant, which
+* sets the memory of the previous row at slow; the top plate faces the gate, which keeps the bottom plate's
+* substrate parasitic on XP/XN
+XCINP gp XP cap_cmim w=32.6u l=32.6u
+XCINN gn XN cap_cmim w=32.6u l=32.6u
 
 * inverters
 * L = 3 um puts both thresholds near their long-channel minimum; W sets about 10 uA at the trip point (typ).
@@ -56,10 +57,10 @@ XMNC1 OUTP sl dnp VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMPC2 OUTN sbl dpn VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
 XMNC2 OUTN sl dnn VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 * half-size dummies on the outputs, driven the other way, take back the cascodes' channel charge
-XMPC1D OUTP sl OUTP VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMNC1D OUTP sbl OUTP VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
-XMPC2D OUTN sl OUTN VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMNC2D OUTN sbl OUTN VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPC1D OUTP sl OUTP VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMNC1D OUTP sbl OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMPC2D OUTN sl OUTN VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMNC2D OUTN sbl OUTN VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 
 * auto-zero switches
 * transmission gates that pass the trip point at every corner (about 5 kOhm at slow), each with half-size dummies
@@ -87,22 +88,25 @@ XCRES4 rt rb cap_cmim w=48u l=48u
 * refill switches
 * a few ohms of switch against 13.9 pF refills the droop in nanoseconds; the 100 Ohm rsil spreads the surge on VDD
 * Both switches are 20 um wide, so their channel charges at the release are equal and opposite and leave the
-* floating reservoir's common mode where it was.
-XMRP rtr azbi VDD VDD sg13_lv_pmos w=20u l=0.13u as=9p ad=9p ps=40.9u pd=40.9u
+* floating reservoir's common mode where it was. The kit's lv PMOS model stops scaling above about 15 um per
+* finger, so every wide PMOS here is drawn in fingers of at most 10 um.
+XMRP rtr azbi VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XRRP rt rtr VSS rsil w=2u l=28u b=0
-XMRN rbr azi VSS VSS sg13_lv_nmos w=20u l=0.13u as=9p ad=9p ps=40.9u pd=40.9u
+XMRN rbr azi VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XRRN rb rbr VSS rsil w=2u l=28u b=0
 
 * window drive and drain precharge
-* The cascodes follow S through two slow stages, about 2 ns at typical, and the drains are pulled to VCM for
-* exactly that delay (pre = S and not yet the cascodes). Left floating since the release, the drains sit at the
-* rails and would dump their charge onto the outputs when the cascodes open, and the reservoir's common mode
-* settles through this path instead of through the outputs. Both edges of the window move by the same delay,
-* so its length holds, and the inverters draw no extra current before or after the window.
-XMSD1P sd1 S VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMSD1N sd1 S VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.14p ad=0.14p ps=1.5u pd=1.5u
-XMSD2P sd2 sd1 VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMSD2N sd2 sd1 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.14p ad=0.14p ps=1.5u pd=1.5u
+* The cascodes follow S through two slow stages, about 2 ns at typical with the drawn wiring. The drains are
+* pulled to VCM from S until two more slow stages later, so the precharge overlaps the cascodes' opening by
+* about 2 ns. Left floating since the release, the drains sit at the rails and would dump their charge onto the
+* outputs when the cascodes open, and the opening's own kick to the floating reservoir settles through VCM
+* instead of through the outputs; integration starts when the precharge lets go. The close has no overlap, so
+* the window is shorter by the overlap, a constant the trim absorbs, and the inverters draw no extra current
+* before or after it.
+XMSD1P sd1 S VDD VDD sg13_lv_pmos w=1u l=1u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMSD1N sd1 S VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMSD2P sd2 sd1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMSD2N sd2 sd1 VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.23p ad=0.23p ps=1.9u pd=1.9u
 * SBL drives the PMOS cascodes and their dummies (about 50 fF), the last stage before SL the NMOS ones
 XMSD3P sbl sd2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMSD3N sbl sd2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
@@ -110,31 +114,35 @@ XMSD4P sd4 sd2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.23p ad=0.23p ps=1.9u pd=
 XMSD4N sd4 sd2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.5u pd=1.5u
 XMSD5P sl sd4 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMSD5N sl sd4 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMSD6P sd6 sd2 VDD VDD sg13_lv_pmos w=1u l=1u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMSD6N sd6 sd2 VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMSD7P sd7 sd6 VDD VDD sg13_lv_pmos w=1u l=1u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMSD7N sd7 sd6 VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMSD8P sd8 sd7 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMSD8N sd8 sd7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.5u pd=1.5u
+* pre = S and not sd7, so the precharge ends two slow stages after the cascodes open
 XMPR1P preb S VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
-XMPR2P preb sbl VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPR2P preb sd8 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMPR1N preb S prx VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
-XMPR2N prx sbl VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
+XMPR2N prx sd8 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMPR3P pre preb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMPR3N pre preb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-* transmission gates of a few kOhm at VCM; they settle about 20 fF per drain in a fraction of a nanosecond
-XMPDPN dpp pre VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
-XMPDPP dpp preb VCM VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMPNPN dnp pre VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
-XMPNPP dnp preb VCM VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMPDNN dpn pre VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
-XMPDNP dpn preb VCM VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMPNNN dnn pre VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
-XMPNNP dnn preb VCM VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+* Each drain is precharged through a copy of its own cascode, so it sits at the same voltage against VCM
+* before the window as against the output during it, and the reservoir settles where the window wants it.
+XMPDPP dpp preb VCM VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
+XMPNPN dnp pre VCM VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
+XMPDNP dpn preb VCM VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
+XMPNNN dnn pre VCM VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 
 * output reset
-* about 2 kOhm at slow, so an output at a rail settles to VCM well within the 25 ns ORST pulse; half-size dummies
-* on the output side
+* about 1.5 kOhm at slow, so an output left at a rail by an overexposed row is within 0.2 mV of VCM when the
+* 25 ns ORST pulse ends; half-size dummies on the output side
 XMORPN OUTP ori VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
-XMORPP OUTP orbi VCM VDD sg13_lv_pmos w=16u l=0.13u as=7.2p ad=7.2p ps=32.9u pd=32.9u
+XMORPP OUTP orbi VCM VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=3.0p ps=33.4u pd=16.8u
 XMORPDN OUTP orbi OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMORPDP OUTP ori OUTP VDD sg13_lv_pmos w=8u l=0.13u as=3.6p ad=3.6p ps=16.9u pd=16.9u
 XMORNN OUTN ori VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
-XMORNP OUTN orbi VCM VDD sg13_lv_pmos w=16u l=0.13u as=7.2p ad=7.2p ps=32.9u pd=32.9u
+XMORNP OUTN orbi VCM VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=3.0p ps=33.4u pd=16.8u
 XMORNDN OUTN orbi OUTN VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMORNDP OUTN ori OUTN VDD sg13_lv_pmos w=8u l=0.13u as=3.6p ad=3.6p ps=16.9u pd=16.9u
 

@@ -9,7 +9,7 @@ SOURCE_OHMS = 1000
 
 # name: (level, [(rise, fall), ...]) in ns from the row start
 PHASES = {
-    "SRST": ("vddh", [(0, 290)]),
+    "SRST": ("vddh", [(0, 280)]),
     "SSIG": ("vddh", [(300, 580)]),
     "SX": ("vddh", [(600, 795)]),
     "AZ": ("vdd", [(0, 595), (785, 800)]),

@@ -1,0 +1,17 @@
+# FIA core layout: the GDS stays under build/, the picture goes to the datasheet
+
+KLAYOUT ?= klayout
+FIA_CORE_NETLIST ?= cells/fia_core.sp
+LAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd netlist=$(FIA_CORE_NETLIST)
+
+.PHONY: layout layout-image
+layout: build/gds/fia_core.gds
+layout-image: doc/fia_core_layout.png
+
+build/gds/fia_core.gds: layout/fia_core.py $(FIA_CORE_NETLIST)
+	mkdir -p $(@D)
+	$(LAYOUT_RUN) -rd output=$@ -r layout/fia_core.py
+
+doc/fia_core_layout.png: layout/fia_core.py $(FIA_CORE_NETLIST)
+	mkdir -p build/gds
+	$(LAYOUT_RUN) -rd output=build/gds/fia_core.gds -rd image=$@ -r layout/fia_core.py
