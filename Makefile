@@ -19,13 +19,34 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so the short ones fill the cores the long ones leave idle; each log is
+# printed whole once all have ended
 check: all test
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+		pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/check/$$name.log; \
+		[ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
+
+# records kept outside CI, written to doc/
+.PHONY: mismatch
+mismatch: all
+	$(PYTHON) scripts/mismatch_record.py
+
+# the crossings of the specification's ranges, outside CI; the report stays under build/signoff/crossings
+.PHONY: crossings
+crossings: all
+	$(SIGNOFF) run crossings/crossings.toml --only spec -v

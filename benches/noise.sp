@@ -34,7 +34,7 @@ R5 c4 col 200
 C5 c4 0 400f
 C6 col 0 200f
 XLOAD col vbn vbnc 0 col_load
-XBIAS ibias on vbn vbnc vbnd vbnr vdd vddh 0 bias
+XBIAS ibias on vbn vbnc vdd vddh 0 bias
 VCAL vcal 0 dc 1.3 ac 1
 XCDS col vcal off xp xn high off off vdd vddh 0 cds_input
 XFIA1 xp xn out1p out1n vcm on off off vdd 0 fia_core

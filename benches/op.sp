@@ -32,10 +32,10 @@ VCOLS col_src 0 pwl(0 1.6 1895n 1.6 1896n 1.55 2395n 1.55 2396n 1.6)
 RCOL col_src col 6k
 CCOL col 0 2p
 XPH srst ssig sx az orst win cmpclk vcal selb rstb txb row_phases
-XBIAS ibias rst_n vbn vbnc vbnd vbnr vdd vddh 0 bias
+XBIAS ibias rst_n vbn vbnc vdd vddh 0 bias
 XCDS col vcal cal xp xn srst ssig sx vdd vddh 0 cds_input
 XFIA xp xn outp outn vcm az orst s vdd 0 fia_core
-XDEL win codel codel codel codel codel code5 codel s sb vbnd vbnr vdd 0 delay_line
+XDEL win az ssig cmpclk codel codel codel codel codel code5 codel s vdd 0 delay_line
 XCADCP outp 0 cap_cmim w=25.77u l=25.77u
 XCADCN outn 0 cap_cmim w=25.77u l=25.77u
 * the comparator idles (CAL low) but loads the outputs

@@ -24,10 +24,10 @@ VCODE code_src 0 {vdd}
 RCODE code_src code 1k
 
 XPH srst ssig sx az orst win cmpclk vcal selb rstb txb row_phases
-XBIAS ibias rst_n vbn vbnc vbnd vbnr vdd vddh 0 bias
+XBIAS ibias rst_n vbn vbnc vdd vddh 0 bias
 XCDS col vcal cal xp xn srst ssig sx vdd vddh 0 cds_input
 XFIA xp xn outp outn vcm az orst s vdd 0 fia_core
-XDEL win code code code code code code code s sb vbnd vbnr vdd 0 delay_line
+XDEL win az ssig cmpclk code code code code code code code s vdd 0 delay_line
 XCADCP outp 0 cap_cmim w=25.77u l=25.77u
 XCADCN outn 0 cap_cmim w=25.77u l=25.77u
 

@@ -1,5 +1,5 @@
 * Bias currents for one column
-.subckt bias IBIAS RST_N VBN VBNC VBND VBNR VDD VDDH VSS
+.subckt bias IBIAS RST_N VBN VBNC VDD VDDH VSS
 
 * reference diode, the sink's unit device
 XMREF vbn0 vbn0 VSS VSS sg13_hv_nmos w=4u l=4u as=1.8p ad=1.8p ps=8.9u pd=8.9u
@@ -42,19 +42,4 @@ XMC1 pce vbn0 VSS VSS sg13_hv_nmos w=2u l=4u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMCE pc rsth pce VSS sg13_hv_nmos w=1u l=0.45u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMC2 pc pc VDDH VDDH sg13_hv_pmos w=2u l=4u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 
-* constant share for the delay line
-* the delay line mirrors VBND with 2u/4u fingers, so its diode is one such finger; the turning mirror is 2 um long
-* for matching at 1 uA
-* 0.5 uA copy, turned round and doubled by an lv mirror on VDD into the delay line's reference diode
-XMD1 pd vbn0 VSS VSS sg13_hv_nmos w=2u l=4u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMD2 pd pd VDD VDD sg13_lv_pmos w=2u l=2u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMD3 VBND pd VDD VDD sg13_lv_pmos w=4u l=2u as=1.8p ad=1.8p ps=8.9u pd=8.9u
-XMD4 VBND VBND VSS VSS sg13_lv_nmos w=2u l=4u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-
-* replica inverter
-* the core's inverter at ten times its length: same widths and thresholds, a tenth of its current
-XMRP trip trip VDD VDD sg13_lv_pmos w=6u l=30u as=2.7p ad=2.7p ps=12.9u pd=12.9u
-XMRN trip trip VSS VSS sg13_lv_nmos w=2u l=30u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMRC VBNR trip VDD VDD sg13_lv_pmos w=6u l=30u as=2.7p ad=2.7p ps=12.9u pd=12.9u
-XMRD VBNR VBNR VSS VSS sg13_lv_nmos w=2u l=4u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 .ends bias

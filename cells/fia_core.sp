@@ -25,25 +25,25 @@ XCINP gp XP cap_cmim w=32.6u l=32.6u
 XCINN gn XN cap_cmim w=32.6u l=32.6u
 
 * inverters
-* L = 3 um puts both thresholds near their long-channel minimum; W sets about 10 uA at the trip point (typ).
+* L = 2.7 um keeps both thresholds near their long-channel minimum and sets about 11 uA at the trip point (typ), the gm that reaches 4.0 V/V within 100 ns at ss, 1.08 V, 125 C.
 * Each device is four equal units, drawn in a common-centroid row with the other side's; the PMOS bodies sit
 * on VDD like the NMOS bodies on ground, so both see a like body effect as the reservoir droops.
-XMP1A dpp gp rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
-XMP1B dpp gp rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
-XMP1C dpp gp rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
-XMP1D dpp gp rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
-XMN1A dnp gp rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMN1B dnp gp rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMN1C dnp gp rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMN1D dnp gp rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMP2A dpn gn rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
-XMP2B dpn gn rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
-XMP2C dpn gn rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
-XMP2D dpn gn rt VDD sg13_lv_pmos w=1.5u l=3u as=0.68p ad=0.68p ps=3.9u pd=3.9u
-XMN2A dnn gn rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMN2B dnn gn rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMN2C dnn gn rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
-XMN2D dnn gn rb VSS sg13_lv_nmos w=0.5u l=3u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMP1A dpp gp rt VDD sg13_lv_pmos w=1.5u l=2.7u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP1B dpp gp rt VDD sg13_lv_pmos w=1.5u l=2.7u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP1C dpp gp rt VDD sg13_lv_pmos w=1.5u l=2.7u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP1D dpp gp rt VDD sg13_lv_pmos w=1.5u l=2.7u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMN1A dnp gp rb VSS sg13_lv_nmos w=0.5u l=2.7u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN1B dnp gp rb VSS sg13_lv_nmos w=0.5u l=2.7u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN1C dnp gp rb VSS sg13_lv_nmos w=0.5u l=2.7u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN1D dnp gp rb VSS sg13_lv_nmos w=0.5u l=2.7u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMP2A dpn gn rt VDD sg13_lv_pmos w=1.5u l=2.7u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP2B dpn gn rt VDD sg13_lv_pmos w=1.5u l=2.7u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP2C dpn gn rt VDD sg13_lv_pmos w=1.5u l=2.7u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMP2D dpn gn rt VDD sg13_lv_pmos w=1.5u l=2.7u as=0.68p ad=0.68p ps=3.9u pd=3.9u
+XMN2A dnn gn rb VSS sg13_lv_nmos w=0.5u l=2.7u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN2B dnn gn rb VSS sg13_lv_nmos w=0.5u l=2.7u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN2C dnn gn rb VSS sg13_lv_nmos w=0.5u l=2.7u as=0.23p ad=0.23p ps=1.9u pd=1.9u
+XMN2D dnn gn rb VSS sg13_lv_nmos w=0.5u l=2.7u as=0.23p ad=0.23p ps=1.9u pd=1.9u
 * The PMOS gate area is three times the NMOS's, so a gate follows rt more than rb and the droop drags the
 * whole floating set down, which pushes common-mode charge into the outputs through its parasitics. A MIM of
 * about the NMOS gate's difference to rb evens the pull.

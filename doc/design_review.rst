@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the requirements and working
 concrete cases through it, and a second review followed once the operating point had changed (R12 to R15).
-A later reading of the plan added two cases (C1 and C2). Each row below gives the failing case, how serious
+A later reading of the plan added two cases (C1 and C2), and the first working channel was read against the plan
+twice more (L1 to L6, then M1 to M6), with runs of the channel itself. Each row below gives the failing case, how serious
 it is, what was changed, and the bench or run that shows it now. A row whose check is not built yet says so,
 and its part stands in ``signoff/pending``.
 
@@ -122,6 +123,84 @@ and its part stands in ``signoff/pending``.
    * - C2
      - Gain and linearity could be signed off on the hand-written core with no layout.
      - serious
-     - The core is to be drawn, checked and extracted in an analog configuration, and gain and lin run on its
-       extracted netlist.
-     - Not built yet. The rows gain and linearity stay pending, and the drawn core is a pending part.
+     - The core is drawn by ``layout/fia_core.py`` and checked in ``signoff/fia_core.toml`` (DRC, LVS, extraction
+       and the gain row on the extracted netlist); the readout configuration simulates the extracted core.
+     - ``signoff run signoff/fia_core.toml``, and every bench of ``signoff/readout.toml``. The planted fault
+       ``swapped_input_labels`` must fail LVS.
+   * - L1
+     - The previous row leaves a memory in the next one: the first row after calibration read 1.6 to 5.2 mV low
+       at the output, and a dark row after a row far below full scale 0.6 to 1.5% of full output off.
+     - serious
+     - Row timing of the second revision (AZ from 785 ns, while SX still shorts the plates). Budget: 0.1% of
+       full output for any previous column level. The gain and lin benches read rows that follow ordinary rows.
+     - The memory bench, with its own rows in ``signoff/readout.toml`` (``memory``, ``orst_residue``).
+   * - L2
+     - The starving blend followed the inverters' current, not their gm, so the search ran out of code at slow
+       and ended at 2.9 to 3.4 V/V at the hot low-supply crossings.
+     - serious
+     - The delay line times the window with a replica of a core inverter that is clamped with the core and
+       discharges the timing node with its own gm. Budget: code 8 to 55 at every corner, crossing and at
+       three sigma.
+     - The gain bench's ``code`` at the locked corners, the crossings' ``code`` row, and the mismatch record
+       (``make mismatch``).
+   * - L3
+     - The noise estimate counted the FIA's flicker noise whole and split the column term wrongly.
+     - moderate
+     - ``measure/noise.py`` weights the slow part of the window term by the AZ's double sampling and splits
+       the column term device by device.
+     - ``tests/test_noise.py`` (a known spectrum, which a factor of 2 or a swapped interval fails), and the
+       noise bench's printed terms.
+   * - L4
+     - The comparator was two-stage, not the StrongARM that the specification names, and its pairs at 0.55 and
+       0.75 V turn output common mode into decision error.
+     - serious
+     - StrongARM with a clocked tail switch over a THN-biased stack on each pair, so both pairs carry the same
+       current. The outputs' common mode at the decision was brought from 6 to 10 mV to 2 to 3 mV in the
+       core, and the rest stands as a budget row in ``signoff/pending``.
+     - The comparator bench (trip point, decision shift per mV of common mode, load, decision time), run at
+       the crossings by ``make crossings``, and the gain bench's ``vcm_error_mv``.
+   * - L5
+     - The slow corner's high gain had been put down to an offset from the samplers' opening steps.
+     - moderate
+     - The design notes are corrected; the figure came from L1.
+     - The gain bench reads its points after an ordinary row.
+   * - L6
+     - The noise bench tied the pixel's RST high while its comment said off.
+     - minor
+     - RST is off and the floating diffusion is held at the reset level by a large inductor from a replica
+       pixel.
+     - The noise bench itself.
+   * - M1
+     - Where gm is lowest the T_S needed for 4.0 V/V exceeds what the window allows, and tracking cannot
+       lengthen the window.
+     - serious
+     - ORST at 580 to 605 ns and WIN from 610 ns give up to 105 ns; the comparator loads the outputs with less
+       than 0.1 pF; shorter inverters raise gm. Budget: T_S at most 100 ns at slow and ss/1.08 V/125 C.
+     - The gain bench's ``ts_ns`` at slow and at the ss_lv_hot crossing.
+   * - M2
+     - The memory sits on the signal side, and precharging the floating gates does not remove it.
+     - serious
+     - AZ rises at 785 ns with SX to 795 ns, so both coupling capacitors start a row with the same charge.
+     - The memory bench prints the reset and signal sides' residues separately.
+   * - M3
+     - The memory fix breaks the power limit unless power is recovered.
+     - serious
+     - The delay line's always-on mirror and the bias block's replica legs are gone; the window's replica runs
+       only around the window.
+     - The chain bench's ``p_uw`` at typical (row ``power``); settle and startup are re-run after each change.
+   * - M4
+     - The first calibration decision follows a mode change into calibration.
+     - moderate
+     - The search holds CAL high while RST_N is low, so the rows before the release already sample VCAL.
+     - The memory bench's row into calibration. The logic bench that checks CAL during reset is not built yet.
+   * - M5
+     - The noise table budgeted below its own estimate and ignored the fast corner's smaller capacitors.
+     - moderate
+     - The table is budgeted at ff, 1.32 V, 125 C with bcs passives (target 140 uV); 1.6 pF coupling
+       capacitors.
+     - The noise row at 27 and 125 C at every corner.
+   * - M6
+     - An overexposed row leaves its outputs at the rails, and a short ORST did not bring them back to VCM.
+     - serious
+     - ORST runs 580 to 605 ns with a fingered PMOS switch.
+     - The memory bench's ``orst_residue_mv`` (at most 0.2 mV).

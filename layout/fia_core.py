@@ -63,7 +63,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
 
 
 def microns(text):
-    scale = {"u": 1, "n": 1e-3, "p": 1e-6}
+    scale = {"m": 1e3, "u": 1, "n": 1e-3, "p": 1e-6}
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
 
 
@@ -439,7 +439,7 @@ trim_top = -nmos_height - 4.0
 trim_bottom = trim_top - trim_size
 coupling_top = trim_bottom - 3.0
 for index, name in enumerate(COUPLING):
-    mim(name, COUPLING_GAP / 2 if index else -COUPLING_GAP / 2 - coupling_size, coupling_top - coupling_size)
+    mim(name, COUPLING_GAP / 2 if index else -COUPLING_GAP / 2 - coupling_size, coupling_top - devices[name]["l"])
 trim_x = {pin.net: pin.x for pin in drop_pins if pin.source == "coupling"}
 for name in GATE_TRIM:
     gate, plate = devices[name]["nets"][:2]
@@ -515,8 +515,9 @@ for net in PORTS:
     left = spans[index, net][0]
     rect("Metal3.pin", left, middle - width / 2, left + 1.0, middle + width / 2)
     top.shapes(layer["Metal3.pin"]).insert(pya.DText(net, left + 0.5, middle))
-for net, x in (("XP", -COUPLING_GAP / 2 - coupling_size - 0.3), ("XN", COUPLING_GAP / 2 + coupling_size + 0.3)):
-    y = coupling_top - coupling_size / 2
+for net, x, name in (("XP", -COUPLING_GAP / 2 - coupling_size - 0.3, COUPLING[0]),
+                     ("XN", COUPLING_GAP / 2 + coupling_size + 0.3, COUPLING[1])):
+    y = coupling_top - devices[name]["l"] / 2
     rect("Metal5.pin", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     top.shapes(layer["Metal5.pin"]).insert(pya.DText(net, x, y))
 

@@ -3,15 +3,16 @@
 bedrock-column-readout is a column readout channel for an automotive high-frame-rate CMOS image sensor on
 IHP SG13G2. It carries one pixel column to the 1 pF-per-side differential sampling capacitors of a column ADC
 in every 800 ns row. A floating inverter amplifier (FIA) integrates the CDS difference of the pixel's reset and
-signal levels over a window T_S, so its gain is gm·T_S/C_L. At power-up a successive-approximation search over
-the 6-bit window code trims the gain to 4.0 V/V.
+signal levels over a window T_S, so its gain is α·gm·T_S/C_L. The window is timed by a replica of one of the
+FIA's inverter units, so T_S follows C_L/gm over the corners, and at power-up a successive-approximation search
+over the 6-bit window code trims the gain to 4.0 V/V against a StrongARM comparator.
 
 ```
             VDDH domain (3.0-3.6 V)                     |  VDD domain (1.08-1.32 V)
  PD model -> pixel_4t -> COL -+-> cds_input --XP/XN------+-> fia_core --OUTP/OUTN--> 2 x 1 pF (ADC)
                 col_load <----+     ^   ^                |      ^  ^                   |
-                          VCAL -----'   CAL (shifted)    |   S/SB  AZ ORST VCM          +--> comparator <-- THP/THN
- IBIAS -> bias -> VBN VBNC (hv), VBND VBNR (lv)          |   delay_line <-- WIN           |     CMP
+                          VCAL -----'   CAL (shifted)    |   S   AZ ORST VCM            +--> comparator <-- THP/THN
+ IBIAS -> bias -> VBN VBNC (hv)                          |   delay_line <-- WIN AZ SSIG   |     CMP
                                                          |        ^ CODE[5:0], RND        v
                                                          |        '------ cal_search (SV) <-- CLK RST_N CMPCLK
 ```
@@ -87,3 +88,39 @@ The top level `readout_column` has these ports. Row phases come from the sensor'
 | OUTP, OUTN | VDD | analog out | to the ADC's sampling capacitors |
 | COLT | VDDH | analog | far end of the column line, where the other pixels of the column attach |
 | VDD, VDDH, VSS | | supply | 1.2 V core, 3.3 V pixel and column, ground |
+
+## Row timing
+
+Each 800 ns row runs the phases below, in ns from the row start (`scripts/row_timing.py` writes them for the
+benches). The ADC samples the outputs when the window closes and converts until 580 ns of the next row, which
+is why ORST cannot start earlier.
+
+| Phase | High | What happens |
+|---|---|---|
+| RST | 10 to 60 | pixel reset |
+| SRST | 0 to 280 | reset level sampled on the reset-side coupling capacitor |
+| TX | 295 to 345 | charge transfer |
+| SSIG | 300 to 580 | signal level sampled on the signal-side coupling capacitor; also powers up the delay line's replica |
+| ORST | 580 to 605 | outputs reset to VCM |
+| AZ | 785 to 595 of the next row | inverter gates clamped to their trip points, reservoir on VDD and ground |
+| SX | 600 to 795 | coupling capacitors' plates shorted, which presents the CDS difference to the gates |
+| WIN | 610 to 715 | window; the delay line closes it after T_S, WIN's fall at the latest |
+| CMPCLK | 720 to 790 | comparator decision, in calibration rows only; the search samples CMP at 750 |
+
+## FIA core
+
+The core `fia_core` is drawn by `layout/fia_core.py` (`make layout`), which reads every size from
+`cells/fia_core.sp`, and is checked by `signoff run signoff/fia_core.toml` (DRC, LVS, extraction and the gain
+row on the extracted netlist). The readout configuration simulates the same extracted core.
+
+| Port | Function |
+|---|---|
+| XP, XN | left plates of the reset-side and signal-side coupling capacitors |
+| OUTP, OUTN | outputs, onto the ADC's sampling capacitors |
+| VCM | output common mode, used by ORST and by the drains' precharge |
+| AZ | auto-zero: gates clamped, reservoir refilled |
+| ORST | output reset |
+| S | window from the delay line; the core makes its own cascode drives and the drains' precharge from it |
+| VDD, VSS | supplies |
+
+![FIA core layout](doc/fia_core_layout.png)

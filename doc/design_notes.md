@@ -1,8 +1,9 @@
 # Design notes
 
 Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from
-schematic simulations (ngspice 45, IHP SG13G2 models) named in each entry. Nothing here is from an extracted
-layout or from the model, neither of which exists yet.
+the runs named in each entry: schematic simulations (ngspice 45, IHP SG13G2 models) or runs with the drawn FIA
+core extracted from its layout, which every bench of the readout configuration has used since the core was
+drawn. Nothing here comes from the model, which does not exist yet.
 
 ## Operating point of the inverter pair
 
@@ -77,6 +78,13 @@ The first complete chain run drew 66 uW at typical, against 60 uW. The column si
 (the follower keeps about 150 uS), and the cascode bias, which had its own 1 uA through a PMOS mirror, now comes
 from a diode stacked on the reference, so it draws no current of its own. The chain bench now gives 57.7 uW.
 
+The second revision's longer AZ, and inverters shortened to 2.7 um for gm at the hot low-supply crossing, took
+the figure to 65.3 uW (chain bench, typical, extracted core, with the first-cut delay line and comparator).
+The delay line's always-on 4 uA mirror and the bias block's replica and constant-share legs are gone, and the
+gated replica that replaced them draws 2.7 uA on average, which gave 59.0 uW. The column sink then went from
+7.5 to 7.0 uA, which lowered the column's noise term slightly (73.7 to 73.4 uV at fast and 125 C, noise
+bench, extracted core), and the chain bench reads 57.35 uW at typical.
+
 ## The testbench's photodiode
 
 A photodiode modelled as a plain capacitor behind the transfer gate never empties: the transfer gate ends each
@@ -93,31 +101,7 @@ The first `.noise` runs aborted because the input sources had no AC value. The n
 window-state core at its operating point first had 1 kH, which resonated with the gate and reservoir capacitance
 near 3 kHz and added a spurious peak; with 1 MH the resonance sits below the sweep's 1 kHz start.
 
-## Starving blend and the slow corner
-
-With an even blend (two fingers from VBND, two from VBNR), the search settled on codes 37 (slow), 41
-(typical) and 62 (fast) in the gain bench, so the fast corner had almost no code left for mismatch. The replica
-current spans 0.55 to 1.6 uA here, while gm barely moves, so the replica share over-corrects, as the operating
-point table predicted. Three fingers from VBND and one from VBNR gave codes 46, 39 and 52. With the finished
-comparator, whose input pairs add about 0.175 pF to C_L, the codes became 63, 41 and 54 (chain bench).
-
-At the slow corner the search now runs out of code: at 63 the window is clipped to 75 ns by WIN and the gain
-on VCAL is still below 4.0 V/V (chain and gain benches, slow). The inverters' gm there is 0.76 of typical, the
-wcs capacitors add 10% to C_L and the comparator another 14%. More gm at slow costs inverter current, which the
-power limit (57.7 uW at typical now) leaves little room for. This stays open.
-
-## Offset from the signal sample
-
-The gain bench's slope between 10 and 40 mV exceeds the calibrated 4.0 by 1.7% at typical and 5% at slow,
-because the output has an offset (about -3 mV at typical and -8 mV at slow) that the calibration on the 50 mV
-VCAL step takes for gain. A run with a 0 mV step at slow traced it to the samplers' opening steps. SRST opens
-305 ns before AZ releases the gates, so the clamp absorbs its step completely and the step ends up stored on
-XP. SSIG opens only 5 ns before AZ releases, so most of its step is still on the gate when the gate is
-released, and the two samples differ by 1.2 mV. Slower switch edges made it worse (24 mV at the output),
-because the NMOS and PMOS halves then turn off at different moments. This stays open; the candidates are an
-equal history for both samples (a matching step on XP at 590 ns) or much smaller samplers.
-
-## Delay line
+## Starving delay line of the first cut
 
 These runs were made on the delay line alone, with ideal bias currents standing in for VBND and VBNR (scratch
 decks, not benches of the sign-off configuration).
@@ -136,24 +120,188 @@ decks, not benches of the sign-off configuration).
 With the finished cell: T_S(63)/T_S(0) is 2.41 at every corner, the largest step is 2.26% (code 0 to 1, slow),
 RND adds half a step within 0.01 LSB, and the S/SB skew is under 0.12 ns.
 
+## Settling at fast and the signal sampler's opening
+
+With the new timing the chain bench's settling figure at fast was 0.76% of full output (schematic). The lit
+row's and the stretched row's column swings agreed to 0.1 mV, but the gate difference at the window's start
+was 1.1% lower in the lit row, and the gap was already there at 596 ns. SSIG opened at 590 ns, only 5 ns
+before AZ released the gates, so the signal-side gate had not recovered from the sampler's opening kick when
+it was let go; in the stretched row the same interval is 50 ns. SSIG now ends at 580 ns, and the figure at
+fast is 0.27% (chain bench, schematic). The first cut's notes had seen this as an offset from the signal
+sample, and took the slow corner's high gain figure (4.15 V/V) for it, which was wrong: the gain bench's 10 mV
+point sat in the first row after calibration (review case L5), and the later rows' intercept is only about
+1 mV.
+
+## Memory of an overexposed row
+
+After a row whose pixel pulled the column to 0 V, the next row read 0.68% of full output off at slow (memory
+bench, schematic), against a budget of 0.1%. Both gates carried residues at their samples (0.34 and 0.57 mV),
+and two things kept them from cancelling as the plan intends.
+
+- Ending SSIG at 580 ns had left the signal sample 280 ns of clamp against the reset sample's 290 ns, which
+  alone leaves about 0.2 mV between the two residues. SRST now ends at 280 ns, so both samples are equal.
+- The clamp's time constant with the column in the loop is about 50 ns at slow with 2.0 pF coupling
+  capacitors, which had been chosen for noise. Doubling the auto-zero switches changed nothing (0.31% both
+  ways), while 1.5 pF gave 0.035% and 1.6 pF 0.040% (memory bench, slow, schematic).
+
+The coupling capacitors are 1.6 pF, where noise at fast and 125 C reads 140.2 uV (noise bench, schematic)
+against the plan's target of 140 uV and the limit of 150 uV.
+
+The output reset was the other half of this entry. With a single-finger 16 um PMOS it left the outputs of an
+overexposed row 0.66 mV apart when it opened at slow; in fingers it leaves them within 0.003 mV.
+
+## Output common mode at the decision
+
+The first cut's outputs sat 6 to 10 mV above VCM when the comparator decided. A scratch copy of the op bench
+that saves every core node (the cm bench: code 32, a 50 mV row, typical unless named) split that into causes,
+each of which was fixed where it arises.
+
+- The refill switches were a 20 um PMOS and a 10 um NMOS. Their channel charges at the release did not cancel
+  and kicked the floating reservoir's common mode up by 44 mV, and the gates followed by 60 to 100 mV. Both
+  switches are 20 um now.
+- After the release each inverter's drains ran to the rails within 15 ns and dumped their charge onto the
+  outputs when the cascodes opened (+5 mV). The drains are now precharged to VCM just before the window. A
+  first version held them at VCM from the release until the window, which made the inverters draw current
+  from the floating reservoir for the whole gap. In the chain bench's stretched row that gap is 150 ns, so
+  its reservoir drooped further and its gain fell, and the settling figure at fast read 16% (schematic). A
+  precharge gated by WIN and not S never formed, because the delay line's path from WIN to S is as fast as
+  one gate. The core now drives its cascodes from S through two slow stages and precharges the drains from S
+  until two more stages later.
+- The PMOS gate area is three times the NMOS's, so the floating gates followed rt more than rb, and the
+  droop in the window dragged the whole floating set down. Its parasitics then pushed common-mode charge
+  into the outputs (+2.7 mV at zero signal). A 53 fF MIM from each gate to rb evens the pull, and the
+  inverters' PMOS bodies moved from rt to VDD, so both devices see a like body effect.
+- Half-size dummies on the outputs take back the cascodes' channel charge at the window's close.
+
+With these the schematic read +0.04, +0.44 and -1.50 mV (typical, slow, fast). The extracted core then read
++6.4, +5.8 and +8.0 mV, and two more causes showed only there.
+
+- During the precharge the transmission gates' drop left the drains at VCM plus or minus 44 mV, while in the
+  window the cascodes' drop leaves them at the output plus or minus 10 mV. Through the inverters' output
+  resistance the reservoir settled its common mode for the one and then moved for the other, through the
+  outputs. Each drain is now precharged through a copy of its own cascode, and the precharge overlaps the
+  cascodes' opening by about 2 ns, so the opening's own kick settles through VCM.
+- The drawn lanes of rtr and rbr, the reservoir side of the refill resistors, ran beside sl and orbi (16.5 and
+  16.4 fF). Every window opening and every ORST release kicked the reservoir by about 30 mV. The lanes now lie
+  beside their own rails, and the reservoir's coupling to any switching net is below 7 fF.
+
+The extracted core now reads -2.65, -2.84 and -1.78 mV (cm bench, typical, slow, fast), against the budget of
+2 mV. What is left is several steps under a millivolt each: the ORST release, the start of the precharge and
+the close of the window. It stands in signoff/pending as a budget row.
+
+## The kit's low-voltage PMOS model at large finger widths
+
+Doubling the output reset switch to a single 32 um PMOS finger made it almost open at slow: the op bench read
+49 kOhm instead of 1.96 kOhm. An operating-point sweep of one finger (scratch deck, typical, Vgs 1 V) showed
+that the lv PMOS model stops scaling above about 15 um per finger: 1.72 mA at 15 um, 1.79 mA at 19 um and
+1.60 mA at 30 um, while the lv NMOS and both hv devices scale linearly to 30 um. In weak inversion at slow a
+32 um finger carried 50 nA where 16 um carried 4.6 uA. The first cut's 20 um refill PMOS was already affected.
+Every lv PMOS wider than 10 um is now drawn in fingers (ng), and the output reset is back at its first-cut
+width.
+
+## Noise estimate
+
+Weighted by the auto-zero's double sampling, the core's flicker noise fell from 25 to 12 uV at typical, 27 C,
+as the plan expected. At 125 C, however, the window term read 123 uV at typical. The per-device spectra showed
+why: junction and gate-current shot noise on the floating gates and rails, which the bench's 1 MH holding
+inductors let grow without bound at low frequency (1.96e-10 A/rtHz at 1 kHz). In the circuit those nodes are
+reset at every release, so that noise counts only from the release on. The post script now weights it with the
+flicker part, and the window term at 125 C reads 80 uV at typical. The estimate is split as the plan's table
+is: the clamped inverters sampled by SRST and SSIG, the column with its follower, sink and bias, the window,
+and the kT/C terms.
+
+## Window that tracks gm
+
+The first cut's starving current blended a constant share with a copy of a replica inverter's current. The
+core's current spans about 5:1 over the corners while its gm spans 1.3:1, and about 2:1 with the crossings,
+so no blend tracked the gain (design review L2). The delay line now times the window with a replica
+integrator: one unit of a core inverter, at the core's own W and L, clamped at its trip point, whose gate
+steps down by about 2% of VDD when WIN rises. Its output current charges the timing node and the code's
+capacitors until a detector trips, so T_S follows C/gm of the replica and the gain rests on capacitor
+ratios and on matching. The replica and the detector's first stage are powered from the start of SSIG until
+the window trips. What went wrong on the way:
+
+- ORST alone leaves 15 ns before AZ falls, and the replica's clamp needs 15 to 70 ns, so the power gate is
+  set by SSIG through one hv NMOS.
+- At ss, 1.08 V, 125 C the search first ended at code 48 while every other corner ended near 37. The
+  waveforms showed the old two-stage comparator's output rising at 755.9 ns, after the search's strobe at
+  750 ns, so a decision above 4.0 V/V was read as below. With the strobe 20 ns later the same circuit
+  calibrated to code 37. The StrongARM decides in under 12 ns at that crossing.
+- Released with AZ, the replica integrated its own release step for the 15 ns before the window, and for
+  150 ns in the chain bench's stretched row, whose window came out 0.7% shorter (settling figure 0.68% at
+  typical, chain bench, extracted core). The replica's clamp now opens with WIN, and the figure is 0.28%.
+- At slow the 0.15 um clamp switches were almost off at mid-rail, so XCG had not settled when the window
+  opened and the replica's gate sat up to 1.6 mV from its output, differently in every row. The window at a
+  given code then depended on the codes of the rows before (70.95 ns for code 40 right after code 48, 77.3
+  ns for code 40 later), and the gain bench read 4.15 to 4.21 V/V at slow. The clamp switches are 1 um now.
+- The largest step was 2.50% with XCFIX at 7.5 um; at 7.9 um it is 2.37% and T_S(63)/T_S(0) is 2.47
+  (span bench, typical, schematic delay line). RND adds 0.52 of a step.
+
+The delay line draws 2.68 uA on average at typical (span bench), against the plan's 0.8 uA: the replica
+needs about 2.8 uA and the detector's first stage about 2.4 uA while they run, from 300 ns to the trip.
+
 ## Comparator
 
-These runs were made on the comparator alone (scratch decks).
+The comparator is now a StrongARM: both input pairs (OUTP against THP, THN against OUTN) share the
+integration nodes dx and dy, the cross-coupled NMOS and PMOS pairs sit on them, and each pair has its own
+clocked tail. The first cut had become two-stage because a StrongARM on microampere tails from one mirror
+could not regenerate at slow. Three things were met on the way.
 
-- A StrongARM whose latch NMOS sit on the two separate input pairs could not regenerate with microampere
-  tails: pair A's source sits near 0.5 V, so the latch's sources cannot fall far enough, and at slow it did not
-  decide at all. The comparator is therefore two-stage: the pairs integrate onto dx and dy, and a separate
-  PMOS-input latch decides. This departs from the StrongARM that the specification names, and stands in the
-  pending list.
-- A switch in series with the tail mirror dumped charge into the mirror's gate (tails 2.3 times high and 5%
-  apart). The tails now run all through calibration and are steered to VDD between decisions.
-- The tails differed by 4% because their drains sit 0.18 V apart, which let the common-mode kick into the
-  decision; tail B is 4% wider.
-- Mirror devices of different widths showed the narrow-width effect (a ratio 2 times off); every mirror device
-  is now made of 2 um fingers.
-- The offset sigma is 0.64 to 0.66 mV in Monte Carlo runs with the kit's mismatch models (20 to 40 runs per
-  corner). The four 26/5.5 um input devices load OUTP and OUTN with about 0.175 pF, against a budget of 0.1 pF,
-  which a 0.8 mV offset does not allow.
+- With plain tail switches pair A, whose gates sit 0.2 V above pair B's, carries several times pair B's
+  current, and output common mode turns into decision error at about half its size. Each tail is a clocked
+  switch over a stack of four 8u/0.5u devices with their gates on THN, so both pairs carry the same current.
+  The decision moves by 0.01 to 0.17 mV per mV of common mode over the locked corners and the crossings
+  (comparator bench, schematic; largest at the hot, low-supply crossings).
+- When the tails turn on they pull the pairs' channel charge from all four gates, about 25 mV. OUTP and OUTN
+  sit on the ADC's 1 pF, while THP and THN came through 1 kOhm, so the trip point moved by 1 to 5 mV with the
+  corner. THP and THN are now held on 1 pF copies of the ADC capacitor while the clock is low, so both gates
+  of each pair see the same kick.
+- With the SR latch on the latch nodes directly, its state loaded them unequally and the decisions showed
+  hysteresis near 0.5 mV. Inverters now buffer the latch nodes.
+
+The offset sigma is 1.48 mV over 20 mismatch samples at typical (scratch offset bench, schematic), against
+the plan's 0.8 mV. The kit's mismatch model gives about 3.9 mV um per device, so the four input devices
+alone give 7.8/sqrt(WL) mV, and the load budget of 0.1 pF caps each device near 60 um2 (the idle gate
+capacitance is about 1.1 fF per um2 with overlap), which puts the floor near 1 mV. Tripling the latch area
+took the figure from 1.60 to 1.48 mV. It stands in the pending list as a budget row. The load on each
+output is 92 to 100 fF over the corners.
+
+The comparator bench's decision-time run at first failed at slow, where the transmission gates that set the
+outputs between its two decisions were too weak at mid-rail to undo the first decision's pull on OUTP and
+OUTN. The bench sets them through 1 kOhm switches now, and the decision takes 9.7 ns at slow.
+
+The first cut's comparator, before the StrongARM, met these (scratch decks): a StrongARM whose latch NMOS sat
+on two microampere tails could not regenerate at slow, so it was built two-stage; a switch in series with the
+tail mirror dumped charge into the mirror's gate; mirror devices of different widths showed the narrow-width
+effect. Its four 26/5.5 um input devices loaded each output with about 0.175 pF.
+
+## Time step and the window's end
+
+A gain run at typical took 334 s with a 0.5 ns print step, which also caps the time step, and 274 s with
+2 ns. With every bench printing at 2 ns, the window's end was found only to the
+nearest accepted time point. During the window the timing node ramps smoothly, the solver took 2 ns steps,
+and the detector's second stage switched inside one of them without raising the local truncation error,
+because its nodes hold a few femtocoulombs against the default charge tolerance of 10 fC. The window at a
+fixed code then came out 39.74 to 40.75 ns from row to row at fast (memory bench, raw waveforms), with every
+node of the delay line equal to 10 uV at the window's start, and the memory figures read up to 2.1% of full
+output. The same steps also stopped some runs with a time step too small, named at vcm or ibias but caused by
+the detector's stage switching in the middle of a 2 ns step. With the charge tolerance at 1e-16 C the window
+at fixed code agreed within 4 ps in every row, and the memory figures fell to 0.04 to 0.24%, but a gain run
+took 823 s instead of 274 s. The benches print at 0.5 ns again, as before. There a gain run at typical finds
+the window within 8 ps of the tight-tolerance run (50.799 against 50.807 ns, gain bench, extracted core) in
+502 s, with four runs sharing the machine.
+
+## Planted faults and the drawn core
+
+Once the readout configuration simulated the extracted core, the two planted faults in cells/fia_core.sp no
+longer reached any bench, because the benches see the layout and not the netlist. Both patches no longer
+applied either. Each now comes with `make layout` as its build, since the layout script takes every size from
+the netlist. The coupling capacitor with its length typed 3.26 um then showed a fault in the script itself:
+it placed and labelled both coupling capacitors by their width only, so a capacitor that is not square lost
+its top-plate strap and its XP label, LVS failed, the extractor fell back to positional net names, and the
+noise bench stopped at the missing node instead of reporting the fault. The script now places and labels each
+coupling capacitor by its own length. With the fault, the noise bench reads 341 uV at fast and 125 C
+(extracted core), against 139.6 uV without it.
 
 ## Search logic
 
