@@ -19,42 +19,58 @@ over the 6-bit window code trims the gain to 4.0 V/V against a StrongARM compara
 
 ## Results
 
-All figures below come from the schematic: the hand-written transistor netlists of `cells/` with estimated
-wire loads, simulated by `signoff run signoff/readout.toml` (the run behind this table ended SIGNOFF OPEN).
-Corners are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff, 1.32 V,
-3.6 V, 125 C, bcs). The model and an extracted layout do not exist yet.
+The figures below come from the sign-off run of a fresh clone of this revision (`.ci/run`, which ran
+`signoff run` on `signoff/readout.toml` and `signoff/fia_core.toml`). Every bench simulated the FIA core
+extracted from its layout, capacitance only, and the other blocks from their schematics. Corners are typical
+(tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff, 1.32 V, 3.6 V, 125 C, bcs). That
+run ended SIGNOFF FAIL: the chain bench at typical, the lin bench and the memory bench gave no figure, and the
+chain bench at fast missed the settling limit. Those rows are open (see the design notes), and the model does
+not exist yet.
 
 | Figure | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Settling of a light step in one row, % of full output | 0.5 | 0.14 | 0.24 | 0.45 | chain | met |
-| Calibration time, clock cycles | 64 | 39.5 | 39.5 | 47.5 | chain | met |
-| Power per column, uW | 60 | 57.7 | | | chain | met |
-| Start-up, reservoir and clamped gates, mV | 1 | 0.0 | 0.0001 | 0.0 | startup | met |
-| Gain after calibration, V/V | 3.88 to 4.12 | 4.083 | 4.152 | 4.064 | gain | missed at slow, pending |
-| Gain spread over 20 mismatch samples, sigma/mean | 1.5% | 0.69% | | | gain | met |
-| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.54 | 1.62 | 0.35 | lin | missed at slow, pending |
-| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 117 | 108 | 135 | noise | met |
-| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 163 | 147 | 190 | noise | missed at typical and fast, pending |
+| Gain after calibration, V/V | 3.88 to 4.12 | 4.003 | 4.001 | 3.968 | gain | met |
+| Gain on the extracted core, V/V (`fia_core` configuration) | 3.88 to 4.12 | 4.003 | 4.001 | 3.968 | gain | met |
+| Gain spread over mismatch, sigma/mean | 1.5% | 0.60% (18 of 20 samples) | | | gain | 2 samples timed out |
+| Code found by the search | 8 to 55 (budget) | 40 | 37 | 42 | gain | met |
+| Calibrated window, ns | 100 (budget) | 50.8 | 73.6 | 47.4 | gain | met |
+| Settling of a light step in one row, % of full output | 0.5 | no figure | 0.41 | 0.52 | chain | missed at fast |
+| Calibration time, clock cycles | 64 | no figure | 39.5 | 47.5 | chain | |
+| Power per column, uW | 60 (budget 58) | 57.35 | | | chain | from a run before the fresh clone's |
+| Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | startup | met |
+| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 114.0 | 106.4 | 122.1 | noise | met |
+| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 132.3 | 123.7 | 142.3 | noise | met |
+| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | no figure | no figure | no figure | lin | time-out |
+| Row memory, % of full output | 0.1 | no figure | stopped | no figure | memory | time-out |
 
-The chain bench also prints the calibrated window: 54 ns at typical (code 41), 75 ns at slow, where the search
-runs out of code at 63 and WIN clips the window, and 52 ns at fast (code 54). In the chain bench the row before
-the lit row reads another pixel whose reset level lies 37 to 62 mV away, which is what the settling figures
-include. The noise figures are estimates from `.noise` and the sampled kT/C terms, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+The power figure is the chain bench at typical from a run on the working tree with the same circuits and a
+2 ns print step (57.35 uW); the fresh clone's run of that bench did not finish. The planted faults were
+caught in both configurations, and the drawn core passed DRC and LVS. The noise figures are estimates from
+`.noise` and the sampled kT/C terms, because ngspice has no periodic noise analysis and its devices are
+silent in transient.
+
+The crossings of the specification's ranges (`make crossings`, extracted core) gave gains of 3.98 to 4.02 V/V
+with codes 40 to 43, windows up to 97.5 ns (ss, 1.08 V, 125 C) and noise up to 139.6 uV (ff, 1.08 V, 125 C).
+The comparator, on its own bench over the locked corners and the crossings, moves its decision by 0.01 to
+0.17 mV per mV of output common mode, loads each output with 92 to 100 fF and decides in 4 to 12 ns; its
+offset sigma is 1.48 mV over 20 mismatch samples at typical (schematic), against a budget of 0.8 mV.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the co-simulated search and runs the chain bench at the typical corner, printing its figures |
-| `make check` | what CI runs: builds everything from source, runs the tests (`pytest`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the FIA core into `build/gds/fia_core.gds` with KLayout and the kit's PCells (`make layout-image` also renews the picture in `doc/`) |
+| `make check` | what CI runs: builds everything from source, runs the tests (`pytest`), runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending` |
+| `make crossings` | runs each block's shortest bench, and the gain bench, at the crossings of the specification's ranges (`crossings/crossings.toml`, outside CI) |
+| `make mismatch` | runs the gain bench with 20 mismatch samples at slow and at fast and writes `doc/mismatch.md` (outside CI) |
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this
 repository. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, with its reason.
 
 The other tools come with the machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator
-(through `ngspice vlnggen`), Icarus Verilog, Yosys and KLayout. `.ci/run` installs the Python packages of
+(through `ngspice vlnggen`), Icarus Verilog, Yosys and KLayout with its Python module. `.ci/run` installs the Python packages of
 `requirements.txt` into a virtual environment under `build/`.
 
 ## Layout of the repository
@@ -63,11 +79,14 @@ The other tools come with the machine image: ngspice 45 with the IHP SG13G2 kit 
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top level `readout_column` that only wires them |
 | `rtl/` | the start-up search in SystemVerilog, its d_cosim wrapper and its make rules |
+| `layout/` | the script that draws the FIA core, and its make rules |
 | `benches/` | the ngspice testbenches and the shared row timing (generated by `scripts/row_timing.py`) |
 | `measure/` | measurement code that the benches' post scripts run (linearity fit, noise estimate) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | the row timing generator and the mismatch record |
+| `signoff/` | the sign-off configurations (readout channel, drawn core), the locked limits and the pending list |
+| `crossings/` | the configuration for the crossings of the specification's ranges, kept out of CI |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, the mismatch record and the layout picture |
 
 ## Ports
 

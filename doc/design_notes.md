@@ -240,6 +240,14 @@ the window trips. What went wrong on the way:
 The delay line draws 2.68 uA on average at typical (span bench), against the plan's 0.8 uA: the replica
 needs about 2.8 uA and the detector's first stage about 2.4 uA while they run, from 300 ns to the trip.
 
+The sign-off run on a fresh clone then read 0.517% for settling at fast (chain bench, extracted core), against
+0.5%. A copy with the column sink back at 7.5 uA read 0.509%, so the sink is not the cause. The detector's
+input is still released by AZ, 15 ns before the window and 150 ns before it in the stretched row, and at 125 C
+its leakage moves the detection level in that time. A copy whose detector clamp and offset step follow WIN,
+like the replica's clamp, read 0.165% at fast (chain bench), which confirms the cause. That copy is not taken
+yet, because the same run drew 56.5 uA from VDD at fast against 35.8 uA, and where the extra current goes is
+not found yet.
+
 ## Comparator
 
 The comparator is now a StrongARM: both input pairs (OUTP against THP, THN against OUTN) share the
@@ -320,3 +328,22 @@ One thread per run, timed here while other runs shared the machine: the chain be
 rows), the startup bench 24 seconds and the noise bench 11 seconds for both temperatures. The gain bench's 21
 runs (nominal and 20 mismatch samples) took 7.7 minutes on 8 cores. The whole sign-off run, with both planted
 faults, took 11 to 12 minutes in the fresh-clone CI runs on 8 cores.
+
+## Crossed corners
+
+Each block's shortest bench and the gain bench ran once at the five crossings of the specification's ranges
+(`make crossings`, extracted core). Start-up, noise, gain and the code the search finds held everywhere: the
+gain read 3.98 to 4.02 V/V with codes 40 to 43, and the noise at most 139.6 uV (ff, 1.08 V, 125 C). Two cases
+did not. At ss, 1.08 V, 125 C the longest code's window runs into WIN's fall (716 ns in the startup bench),
+because the tracking delay line stretches every code there; the search settles on code 40 with a window of
+97.5 ns that closes by 709 ns, so only codes above about 46 are cut. The comparator bench did not finish at
+that crossing within its time-out while the machine also ran the sign-off. Both stand in the pending list.
+
+## Runs that did not finish
+
+The first sign-off run of this revision on a fresh clone failed on time-outs, with other runs sharing the
+machine for its second half. The chain bench at typical did not finish in 45 minutes while the same bench at
+slow and fast took about 15 minutes each, and the memory bench at slow stopped at 3.186 us, where AZ rises,
+with a time step too small. Earlier runs with a 2 ns time step had stopped the same way at the window's close,
+where the detector's second stage switched inside one step (see the entry on the time step). The cause of
+the typical chain run's hang is not isolated yet.
