@@ -246,7 +246,8 @@ input is still released by AZ, 15 ns before the window and 150 ns before it in t
 its leakage moves the detection level in that time. A copy whose detector clamp and offset step follow WIN,
 like the replica's clamp, read 0.165% at fast (chain bench), which confirms the cause. That copy is not taken
 yet, because the same run drew 56.5 uA from VDD at fast against 35.8 uA, and where the extra current goes is
-not found yet.
+not found yet. At typical the copy read 0.466% and 73.2 uW (chain bench, extracted core), so it needs more
+work before it can replace the current cell.
 
 ## Comparator
 
