@@ -5,6 +5,9 @@ import sys
 import numpy as np
 import pytest
 
+import tempfile
+from pathlib import Path
+
 from conftest import CASES, ROOT
 from measure.logread import MeasureError
 from measure.noise import (
@@ -13,9 +16,16 @@ from measure.noise import (
 
 BOLTZMANN = 1.380649e-23
 
+# the raw spectra are written by their generator for each test session, not kept in the repository
+sys.path.insert(0, str(CASES))
+from make_noise_raw import write_cases  # noqa: E402
+
+RAW = Path(tempfile.mkdtemp(prefix="noise_cases_"))
+write_cases(RAW)
+
 
 def test_raw_file_gives_power_densities():
-    frequency, entries = read_raw(CASES / "noise_core.raw")
+    frequency, entries = read_raw(RAW / "noise_core.raw")
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e10)
     spectra = dict(entries)
     assert spectra["onoise_n.xfia2.xmp1.nsg13_lv_pmos_idid"][0] == pytest.approx(4e-24)
@@ -24,7 +34,7 @@ def test_raw_file_gives_power_densities():
 
 def test_column_splits_by_device():
     # The inverter's total is 9e-18 V^2/Hz; the follower's parts and the silent resistor make up the rest.
-    frequency, entries = read_raw(CASES / "noise_column.raw")
+    frequency, entries = read_raw(RAW / "noise_column.raw")
     inverters, rest = split_column(entries, ".xfia1.")
     assert inverters == pytest.approx(np.full_like(frequency, 9e-18))
     assert rest == pytest.approx(np.full_like(frequency, 2.4e-9 ** 2 + 3.2e-9 ** 2))
@@ -33,7 +43,7 @@ def test_column_splits_by_device():
 
 
 def test_slow_parts_are_flicker_and_junction():
-    frequency, entries = read_raw(CASES / "noise_core.raw")
+    frequency, entries = read_raw(RAW / "noise_core.raw")
     expected = 1e-24 * 1e6 / frequency + 0.25e-24
     assert slow_spectrum(entries) == pytest.approx(expected)
 
@@ -42,11 +52,11 @@ def test_slow_parts_are_flicker_and_junction():
     "noise_garbled.raw", "noise_short.raw", "noise_operating_point.raw", "no_such_file.raw"])
 def test_bad_raw_files_fail(case):
     with pytest.raises(MeasureError):
-        read_raw(CASES / case)
+        read_raw(RAW / case)
 
 
 def test_devices_must_add_up():
-    _, entries = read_raw(CASES / "noise_unbalanced.raw")
+    _, entries = read_raw(RAW / "noise_unbalanced.raw")
     with pytest.raises(MeasureError):
         device_spectra(entries)
 
@@ -155,19 +165,19 @@ def test_impossible_capacitances_fail(cnode_f, alpha):
 
 def test_post_script(tmp_path):
     shutil.copy(CASES / "noise_run.log", tmp_path / "run.log")
-    shutil.copy(CASES / "noise_column.raw", tmp_path / "noise_column.raw")
-    shutil.copy(CASES / "noise_core.raw", tmp_path / "noise_core.raw")
+    shutil.copy(RAW / "noise_column.raw", tmp_path / "noise_column.raw")
+    shutil.copy(RAW / "noise_core.raw", tmp_path / "noise_core.raw")
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "PATH": "/usr/bin:/bin"}
     result = subprocess.run([sys.executable, "-m", "measure.noise"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert result.returncode == 0, result.stderr
     assert "an estimate from .noise" in result.stdout
     assert "vn_in_uv = " in result.stdout and "vn_window_slow_uv = " in result.stdout
 
-    shutil.copy(CASES / "noise_garbled.raw", tmp_path / "noise_core.raw")
+    shutil.copy(RAW / "noise_garbled.raw", tmp_path / "noise_core.raw")
     result = subprocess.run([sys.executable, "-m", "measure.noise"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert result.returncode != 0 and "noise_core.raw" in result.stderr
 
-    shutil.copy(CASES / "noise_core.raw", tmp_path / "noise_core.raw")
+    shutil.copy(RAW / "noise_core.raw", tmp_path / "noise_core.raw")
     del env["SIGNOFF_TEMP"]
     result = subprocess.run([sys.executable, "-m", "measure.noise"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert result.returncode != 0 and "SIGNOFF_TEMP" in result.stderr

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Writes the noise_*.raw test inputs: ngspice ASCII raw files of per-device noise with known densities."""
+"""Writes the noise_*.raw test inputs, ngspice ASCII raw files of per-device noise with known densities, into a folder.
 
+The tests call write_cases() into a temporary folder, so the raw files are never committed."""
+
+import sys
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
 FREQUENCY = np.logspace(3, 10, 71)
 
 # column: an inverter device at 3 nV/rtHz and a follower plus a resistor at 4 nV/rtHz together, all flat
@@ -78,23 +80,25 @@ def core_columns():
     ]
 
 
-def main():
+def write_cases(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     title = "* written by tests/cases/make_noise_raw.py"
     noise = "Noise Spectral Density Curves"
-    (HERE / "noise_column.raw").write_text(raw_text(title, noise, column_columns()))
-    (HERE / "noise_core.raw").write_text(raw_text(title, noise, core_columns()))
-    (HERE / "noise_short.raw").write_text(raw_text(title, noise, core_columns(), points=20))
-    (HERE / "noise_operating_point.raw").write_text(raw_text(title, "Operating Point", core_columns()))
+    (folder / "noise_column.raw").write_text(raw_text(title, noise, column_columns()))
+    (folder / "noise_core.raw").write_text(raw_text(title, noise, core_columns()))
+    (folder / "noise_short.raw").write_text(raw_text(title, noise, core_columns(), points=20))
+    (folder / "noise_operating_point.raw").write_text(raw_text(title, "Operating Point", core_columns()))
 
     # the total exceeds the devices' sum by a tenth
     unbalanced = core_columns()
     unbalanced[-1] = ("onoise_spectrum", unbalanced[-1][1] * 1.1)
-    (HERE / "noise_unbalanced.raw").write_text(raw_text(title, noise, unbalanced))
+    (folder / "noise_unbalanced.raw").write_text(raw_text(title, noise, unbalanced))
 
     garbled = raw_text(title, noise, core_columns()).splitlines()
     garbled[40] = "\t2.0e-12x"
-    (HERE / "noise_garbled.raw").write_text("\n".join(garbled) + "\n")
+    (folder / "noise_garbled.raw").write_text("\n".join(garbled) + "\n")
 
 
 if __name__ == "__main__":
-    main()
+    write_cases(sys.argv[1])
