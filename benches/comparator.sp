@@ -92,12 +92,15 @@ let cms[0] = 0.645
 let cms[1] = 0.65
 let cms[2] = 0.655
 let trips = vector(3)
+let unbracketed = 0
 let j = 0
 while j < 3
   let lo = 0.196
   let hi = 0.204
   let seen_hi = 5
   let seen_lo = -5
+  let got_hi = 0
+  let got_lo = 0
   let k = 0
   while k < 9
     let mid = (lo + hi) / 2
@@ -115,12 +118,17 @@ while j < 3
     if cmp_end > half
       let hi = mid
       let seen_hi = seen
+      let got_hi = 1
     else
       let lo = mid
       let seen_lo = seen
+      let got_lo = 1
     end
     destroy all
     let k = k + 1
+  end
+  if got_hi = 0 or got_lo = 0
+    let unbracketed = 1
   end
   let trips[j] = (seen_hi + seen_lo) / 2
   let j = j + 1
@@ -131,8 +139,9 @@ let trip_cm_low_mv = trips[0]
 let trip_cm_high_mv = trips[2]
 
 * decision time at +1 and -1 mV around the threshold, CMP toggling: CMP within 10% of its final level,
-* from the second clock edge. A wrong decision reports 100 ns.
+* from the second clock edge. A wrong decision leaves the figure unprinted.
 let t_decision_ns = 0
+let wrong = 0
 let ods = vector(2)
 let ods[0] = 0.201
 let ods[1] = 0.199
@@ -152,14 +161,20 @@ while j < 2
   tran 50p 860n
   meas tran cmp_first find v(cmp) at=795n
   meas tran cmp_end find v(cmp) at=859n
-  let t = 100
+  let t = 0
+  let decided = 0
   if j = 0 and cmp_end > half and cmp_first < half
     meas tran t_set when v(cmp)=$&hi_level rise=last
     let t = t_set * 1e9 - 800
+    let decided = 1
   end
   if j = 1 and cmp_end < half and cmp_first > half
     meas tran t_set when v(cmp)=$&lo_level fall=last
     let t = t_set * 1e9 - 800
+    let decided = 1
+  end
+  if decided = 0
+    let wrong = 1
   end
   if t > t_decision_ns
     let t_decision_ns = t
@@ -168,11 +183,20 @@ while j < 2
   let j = j + 1
 end
 
-echo "offset_mv = $&offset_mv"
-echo "trip_cm_low_mv = $&trip_cm_low_mv"
-echo "trip_cm_high_mv = $&trip_cm_high_mv"
-echo "cm_shift_mv_per_mv = $&cm_shift_mv_per_mv"
+* a trip point that the bisection never bracketed, or a wrong decision, prints no figure, so its row fails
+if unbracketed = 0
+  echo "offset_mv = $&offset_mv"
+  echo "trip_cm_low_mv = $&trip_cm_low_mv"
+  echo "trip_cm_high_mv = $&trip_cm_high_mv"
+  echo "cm_shift_mv_per_mv = $&cm_shift_mv_per_mv"
+else
+  echo "trip point not bracketed between 196 and 204 mV"
+end
 echo "load_ff = $&load_ff"
-echo "t_decision_ns = $&t_decision_ns"
+if wrong = 0
+  echo "t_decision_ns = $&t_decision_ns"
+else
+  echo "wrong decision 1 mV from the threshold"
+end
 .endc
 .end

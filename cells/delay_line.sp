@@ -1,7 +1,7 @@
 * Window delay line, timed by a replica of the core inverter
 .subckt delay_line WIN AZ SSIG CMPCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RND S VDD VSS
 
-* WIN buffer and replica gate step
+* WIN buffer and replica gate step, minimum-size logic
 XMW1N win_b WIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ input through 1k
 XMW1P win_b WIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMW2N win_d win_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -9,7 +9,7 @@ XMW2P win_d win_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=
 XMW3N step_n win_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMW3P step_n win_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
-* AZ buffer and its delayed copies
+* AZ buffer and its delayed copies, minimum-size logic
 * The clamps open on az and azb. Two inverters later the offset step moves din, and two after that the
 * second stage is enabled, so neither edge can reach a node that is still clamped.
 XMA1N azb AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ input through 1k
@@ -31,7 +31,7 @@ XMA7P enable_b enable VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p
 * SSIG sets the latch through an hv NMOS, the only device here that sees its 3.3 V level. The replica and the
 * detector's first stage then settle for about 290 ns under AZ, which a clamp from ORST alone could not do.
 * The latch is cleared when the window trips or, for a window cut by WIN, by CMPCLK.
-XMEH en_b SSIG VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.27p ad=0.27p ps=2.1u pd=2.1u
+XMEH en_b SSIG VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.27p ad=0.27p ps=2.1u pd=2.1u $ near minimum hv, strong enough against the weak latch
 XMER1 en trip VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMER2 en CMPCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ input through 1k
 XMEL1P en en_b VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weak, so set and clear win
@@ -218,7 +218,7 @@ XMD3P d3 d2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u p
 XMD4N det_b d3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMD4P det_b d3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
-* trip latch
+* trip latch, minimum-size logic
 * Once t trips, the latch holds the window shut until WIN falls.
 XML1A trip win_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XML1B trip trip_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u

@@ -104,7 +104,8 @@ and its part stands in ``signoff/pending``.
      - Equal-size pairs at 0.55 and 0.75 V differ in gm by 1.5 to 2.1, so output common mode becomes gain error
        (0.7 to 1.6%).
      - serious
-     - Both comparator tails from one mirror; ORST and AZ switches complementary with dummies.
+     - Both comparator tails from one mirror; ORST and AZ switches complementary with dummies. The StrongARM
+       of L4 replaced that comparator and keeps equal currents with a THN-biased stack in each tail.
      - The gain bench prints ``vcm_error_mv``, the output common mode at 720 ns against VCM.
    * - R15
      - At the fast corner the input NMOS sits at its knee at full swing, 0.1 to 0.25% INL.
@@ -141,8 +142,8 @@ and its part stands in ``signoff/pending``.
      - The delay line times the window with a replica of a core inverter that is clamped with the core and
        discharges the timing node with its own gm. Budget: code 8 to 55 at every corner, crossing and at
        three sigma.
-     - The gain bench's ``code`` at the locked corners, the crossings' ``code`` row, and the mismatch record
-       (``make mismatch``).
+     - The gain bench's ``code`` at the locked corners and the crossings' ``code`` row. The mismatch record
+       (``make mismatch``) has not completed a run yet and stands in ``signoff/pending``.
    * - L3
      - The noise estimate counted the FIA's flicker noise whole and split the column term wrongly.
      - moderate

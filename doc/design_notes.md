@@ -229,11 +229,12 @@ the window trips. What went wrong on the way:
   calibrated to code 37. The StrongARM decides in under 12 ns at that crossing.
 - Released with AZ, the replica integrated its own release step for the 15 ns before the window, and for
   150 ns in the chain bench's stretched row, whose window came out 0.7% shorter (settling figure 0.68% at
-  typical, chain bench, extracted core). The replica's clamp now opens with WIN, and the figure is 0.28%.
+  typical, chain bench, extracted core). The replica's clamp now opens with WIN, and the figure is 0.28% (2 ns print step).
 - At slow the 0.15 um clamp switches were almost off at mid-rail, so XCG had not settled when the window
   opened and the replica's gate sat up to 1.6 mV from its output, differently in every row. The window at a
   given code then depended on the codes of the rows before (70.95 ns for code 40 right after code 48, 77.3
-  ns for code 40 later), and the gain bench read 4.15 to 4.21 V/V at slow. The clamp switches are 1 um now.
+  ns for code 40 later), and the gain bench read 4.15 to 4.21 V/V at slow. The clamp switches are 1 um now, and the gain bench reads
+3.998 V/V at slow with code 37 (extracted core, 2 ns print step).
 - The largest step was 2.50% with XCFIX at 7.5 um; at 7.9 um it is 2.37% and T_S(63)/T_S(0) is 2.47
   (span bench, typical, schematic delay line). RND adds 0.52 of a step.
 
