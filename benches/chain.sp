@@ -54,9 +54,13 @@ XCADCN outn 0 cap_cmim w=25.77u l=25.77u
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+* The search's XSPICE bridges make ngspice cut the truncation tolerance trtol from 7 to 1 for the whole
+* circuit. This keeps the default, which takes about a third less time (design notes, Time step and the
+* window's end).
+set xtrtol=7
 save v(outp) v(outn) v(xcol.col) v(xcol.xfia.gp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(xcol.s) i(VDD) i(VDDH)
-tran 0.5n 14230n uic
+tran 1n 14230n uic
 
 let half = vdd/2
 set half = $&half

@@ -7,8 +7,12 @@ VCOLS col_src 0 pwl(0 1.6 7495n 1.6 7496n 1.59 7995n 1.59 7996n 1.6 8295n 1.6 82
 
 .control
 set num_threads=1
+* The search's XSPICE bridges make ngspice cut the truncation tolerance trtol from 7 to 1 for the whole
+* circuit. This keeps the default, which takes about a third less time (design notes, Time step and the
+* window's end).
+set xtrtol=7
 save v(outp) v(outn) v(done) v(s) v(xfia.gp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 0.5n 8730n uic
+tran 1n 8730n uic
 
 let half = vdd/2
 set half = $&half

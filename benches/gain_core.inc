@@ -33,7 +33,7 @@ XPH srst ssig sx az orst win cmpclk vcal selb rstb txb row_phases
 XBIAS ibias rst_n vbn vbnc vdd vddh 0 bias
 XCDS col vcal cal xp xn srst ssig sx vdd vddh 0 cds_input
 XFIA xp xn outp outn vcm az orst s vdd 0 fia_core
-XDEL win az ssig cmpclk code0 code1 code2 code3 code4 code5 rnd s vdd 0 delay_line
+XDEL win ssig cmpclk code0 code1 code2 code3 code4 code5 rnd s vdd 0 delay_line
 XCMP outp outn thp thn cmpclk cal cmp vdd 0 comparator
 XLOGIC clk rst_n cmpclk cmp code0 code1 code2 code3 code4 code5 cal done rnd vdd 0 cal_logic
 

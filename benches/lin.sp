@@ -14,7 +14,13 @@ VCOLS col_src 0 pwl(
 
 .control
 set num_threads=1
+* The search's XSPICE bridges make ngspice cut the truncation tolerance trtol from 7 to 1 for the whole
+* circuit. This keeps the default, which takes about a third less time (design notes, Time step and the
+* window's end).
+set xtrtol=7
 save v(outp) v(outn) v(done)
+* At 1 ns the run at fast stopped with a time step too small as the detector switched at a window's
+* close (design notes, Time step and the window's end).
 tran 0.5n 14330n uic
 
 let half = vdd/2

@@ -62,7 +62,7 @@ XCADCN outn 0 cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(xcol.col) v(xcol.xfia.gp) v(xcol.xfia.gn) v(xcol.xp) v(xcol.xn)
-tran 0.5n 8730n uic
+tran 1n 8730n uic
 
 * Each row's output at 720 ns, and the column (or VCAL) at the end of its two samples. A row's error is its
 * output against the reference row's, less the reference gain times any difference of its own swing, so a

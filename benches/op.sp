@@ -35,7 +35,7 @@ XPH srst ssig sx az orst win cmpclk vcal selb rstb txb row_phases
 XBIAS ibias rst_n vbn vbnc vdd vddh 0 bias
 XCDS col vcal cal xp xn srst ssig sx vdd vddh 0 cds_input
 XFIA xp xn outp outn vcm az orst s vdd 0 fia_core
-XDEL win az ssig cmpclk codel codel codel codel codel code5 codel s vdd 0 delay_line
+XDEL win ssig cmpclk codel codel codel codel codel code5 codel s vdd 0 delay_line
 XCADCP outp 0 cap_cmim w=25.77u l=25.77u
 XCADCN outn 0 cap_cmim w=25.77u l=25.77u
 * the comparator idles (CAL low) but loads the outputs

@@ -27,7 +27,7 @@ XPH srst ssig sx az orst win cmpclk vcal selb rstb txb row_phases
 XBIAS ibias rst_n vbn vbnc vdd vddh 0 bias
 XCDS col vcal cal xp xn srst ssig sx vdd vddh 0 cds_input
 XFIA xp xn outp outn vcm az orst s vdd 0 fia_core
-XDEL win az ssig cmpclk code code code code code code code s vdd 0 delay_line
+XDEL win ssig cmpclk code code code code code code code s vdd 0 delay_line
 XCADCP outp 0 cap_cmim w=25.77u l=25.77u
 XCADCN outn 0 cap_cmim w=25.77u l=25.77u
 
@@ -35,7 +35,7 @@ XCADCN outn 0 cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(xfia.rt) v(xfia.rb) v(xfia.gp) v(xfia.gn) v(s)
-tran 0.5n 4000n uic
+tran 1n 4000n uic
 
 * The first decision after release rests on the reset sample of the release row (280 ns), taken with the gates
 * clamped and the reservoir on its rails; it is compared with the same instant two rows later.

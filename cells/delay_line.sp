@@ -1,5 +1,5 @@
 * Window delay line, timed by a replica of the core inverter
-.subckt delay_line WIN AZ SSIG CMPCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RND S VDD VSS
+.subckt delay_line WIN SSIG CMPCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RND S VDD VSS
 
 * WIN buffer and replica gate step, minimum-size logic
 XMW1N win_b WIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ input through 1k
@@ -9,17 +9,20 @@ XMW2P win_d win_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=
 XMW3N step_n win_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMW3P step_n win_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
-* AZ buffer and its delayed copies, minimum-size logic
-* The clamps open on az and azb. Two inverters later the offset step moves din, and two after that the
-* second stage is enabled, so neither edge can reach a node that is still clamped.
-XMA1N azb AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ input through 1k
-XMA1P azb AZ VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XMA2N az azb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMA2P az azb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XMA3N az_d azb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMA3P az_d azb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XMA4N ofs az_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMA4P ofs az_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* the detector's clamp and offset step, from WIN, minimum-size logic
+* The clamps open on hold and hold_b two gates after WIN rises, as the replica's clamp opens and before its
+* gate step. Two inverters later the offset step moves din, and two after that the second stage is enabled, so
+* neither edge can reach a node that is still clamped. Released with AZ instead, din drifted with the leakage
+* at 125 C for the 15 ns before WIN, and for 150 ns in the chain bench's stretched row, so the two windows
+* differed by 0.5% of the output at fast.
+XMA1N hold_b win_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMA1P hold_b win_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMA2N hold hold_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMA2P hold hold_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMA3N hold_d hold_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMA3P hold_d hold_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMA4N ofs hold_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMA4P ofs hold_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMA5N ofs_n ofs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMA5P ofs_n ofs VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMA6N enable ofs_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -29,7 +32,7 @@ XMA7P enable_b enable VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p
 
 * power gate
 * SSIG sets the latch through an hv NMOS, the only device here that sees its 3.3 V level. The replica and the
-* detector's first stage then settle for about 290 ns under AZ, which a clamp from ORST alone could not do.
+* detector's first stage then settle, clamped, for the 310 ns to WIN, which a clamp from ORST alone could not do.
 * The latch is cleared when the window trips or, for a window cut by WIN, by CMPCLK.
 XMEH en_b SSIG VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.27p ad=0.27p ps=2.1u pd=2.1u $ near minimum hv, strong enough against the weak latch
 XMER1 en trip VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -205,9 +208,9 @@ XMDLP d1 d1 vsp VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1
 XMDLN d1 d1 vsn VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 * d1 rests at its tripped level while the gate is off, so the second stage draws nothing then
 XMD1X d1 en_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMDCN din az d1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMDCP din azb d1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-* second stage, off and held low while AZ, when d1 sits at its trip point
+XMDCN din hold d1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMDCP din hold_b d1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* second stage, off and held low outside the window, when d1 sits at its trip point
 XMD2P d2 d1 d2h VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMD2N d2 d1 d2f VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XMD2H d2h enable_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ wide, so the stage's trip point stays that of XMD1

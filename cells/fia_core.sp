@@ -9,7 +9,7 @@ XMAZ2P azi azb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
 XMAZ2N azi azb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMAZ3P azbi azi VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
 XMAZ3N azbi azi VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-* ORST drives the four output reset gates and their dummies (about 50 fF)
+* ORST drives the four output reset gates and their dummies (about 0.1 pF on orbi, an estimate)
 XMOR1P orb ORST VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 XMOR1N orb ORST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.45p ad=0.45p ps=2.9u pd=2.9u
 XMOR2P ori orb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
@@ -135,15 +135,16 @@ XMPDNP dpn preb VCM VDD sg13_lv_pmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9
 XMPNNN dnn pre VCM VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
 
 * output reset
-* about 1.5 kOhm at slow, so an output left at a rail by an overexposed row is within 0.2 mV of VCM when the
-* 25 ns ORST pulse ends; half-size dummies on the output side
+* At slow the NMOS sees 0.43 V of gate drive at VCM and the PMOS carries the reset. With 16 um PMOS the outputs
+* of an overexposed row were still 0.82 mV from VCM, which the AZ edge at 595 ns had moved, when ORST ended; at
+* 32 um 0.16 mV (memory bench, slow, extracted core). Half-size dummies on the output side.
 XMORPN OUTP ori VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
-XMORPP OUTP orbi VCM VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=3.0p ps=33.4u pd=16.8u
+XMORPP OUTP orbi VCM VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMORPDN OUTP orbi OUTP VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMORPDP OUTP ori OUTP VDD sg13_lv_pmos w=8u l=0.13u as=3.6p ad=3.6p ps=16.9u pd=16.9u
+XMORPDP OUTP ori OUTP VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.76u
 XMORNN OUTN ori VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.8p ad=1.8p ps=8.9u pd=8.9u
-XMORNP OUTN orbi VCM VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.4p ad=3.0p ps=33.4u pd=16.8u
+XMORNP OUTN orbi VCM VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMORNDN OUTN orbi OUTN VSS sg13_lv_nmos w=2u l=0.13u as=0.9p ad=0.9p ps=4.9u pd=4.9u
-XMORNDP OUTN ori OUTN VDD sg13_lv_pmos w=8u l=0.13u as=3.6p ad=3.6p ps=16.9u pd=16.9u
+XMORNDP OUTN ori OUTN VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.76u
 
 .ends fia_core

@@ -21,6 +21,6 @@ XLOAD col VBN VBNC VSS col_load
 XBIAS IBIAS RST_N VBN VBNC VDD VDDH VSS bias
 XCDS col VCAL CAL XP XN SRST SSIG SX VDD VDDH VSS cds_input
 XFIA XP XN OUTP OUTN VCM AZ ORST S VDD VSS fia_core
-XDEL WIN AZ SSIG CMPCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RND S VDD VSS delay_line
+XDEL WIN SSIG CMPCLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RND S VDD VSS delay_line
 XCMP OUTP OUTN THP THN CMPCLK CAL CMP VDD VSS comparator
 .ends readout_column

@@ -139,8 +139,8 @@ and its part stands in ``signoff/pending``.
      - The starving blend followed the inverters' current, not their gm, so the search ran out of code at slow
        and ended at 2.9 to 3.4 V/V at the hot low-supply crossings.
      - serious
-     - The delay line times the window with a replica of a core inverter that is clamped with the core and
-       discharges the timing node with its own gm. Budget: code 8 to 55 at every corner, crossing and at
+     - The delay line times the window with a replica of a core inverter that is clamped at its trip point
+       until WIN rises and then charges the timing node with its own gm. Budget: code 8 to 55 at every corner, crossing and at
        three sigma.
      - The gain bench's ``code`` at the locked corners and the crossings' ``code`` row. The mismatch record
        (``make mismatch``) has not completed a run yet and stands in ``signoff/pending``.
@@ -203,5 +203,6 @@ and its part stands in ``signoff/pending``.
    * - M6
      - An overexposed row leaves its outputs at the rails, and a short ORST did not bring them back to VCM.
      - serious
-     - ORST runs 580 to 605 ns with a fingered PMOS switch.
+     - ORST runs 580 to 605 ns with a 32 um PMOS switch in four units, sized for the slow corner, where the
+       NMOS has 0.43 V of gate drive at VCM.
      - The memory bench's ``orst_residue_mv`` (at most 0.2 mV).

@@ -12,48 +12,50 @@ over the 6-bit window code trims the gain to 4.0 V/V against a StrongARM compara
  PD model -> pixel_4t -> COL -+-> cds_input --XP/XN------+-> fia_core --OUTP/OUTN--> 2 x 1 pF (ADC)
                 col_load <----+     ^   ^                |      ^  ^                   |
                           VCAL -----'   CAL (shifted)    |   S   AZ ORST VCM            +--> comparator <-- THP/THN
- IBIAS -> bias -> VBN VBNC (hv)                          |   delay_line <-- WIN AZ SSIG   |     CMP
+ IBIAS -> bias -> VBN VBNC (hv)                          |   delay_line <-- WIN SSIG      |     CMP
                                                          |        ^ CODE[5:0], RND        v
                                                          |        '------ cal_search (SV) <-- CLK RST_N CMPCLK
 ```
 
 ## Results
 
-The figures below come from the sign-off run of a fresh clone of this revision (`.ci/run`, which ran
-`signoff run` on `signoff/readout.toml` and `signoff/fia_core.toml`). Every bench simulated the FIA core
-extracted from its layout, capacitance only, and the other blocks from their schematics. Corners are typical
-(tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff, 1.32 V, 3.6 V, 125 C, bcs). That
-run ended SIGNOFF FAIL: the chain bench at typical, the lin bench and the memory bench gave no figure, and the
-chain bench at fast missed the settling limit. Those rows are open (see the design notes), and the model does
-not exist yet.
+The figures below come from a sign-off run of this revision's circuits on the working tree (`signoff run` on
+`signoff/readout.toml` and `signoff/fia_core.toml` side by side, run full1 in the design notes). Every bench
+simulated the FIA core extracted from its layout, capacitance only, and the other blocks from their
+schematics. Corners are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff,
+1.32 V, 3.6 V, 125 C, bcs). In that run the lin bench at fast stopped with a time step too small at its 1 ns
+print step; the lin bench prints at 0.5 ns since, and its figure at fast comes from a copy of that deck at
+0.5 ns, and the noise figures from single runs of the noise bench. Row memory is missed and stands in
+`signoff/pending`, and the model does not exist yet.
 
 | Figure | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain after calibration, V/V | 3.88 to 4.12 | 4.003 | 4.001 | 3.968 | gain | met |
-| Gain on the extracted core, V/V (`fia_core` configuration) | 3.88 to 4.12 | 4.003 | 4.001 | 3.968 | gain | met |
-| Gain spread over mismatch, sigma/mean | 1.5% | 0.60% (18 of 20 samples) | | | gain | 2 samples timed out |
-| Code found by the search | 8 to 55 (budget) | 40 | 37 | 42 | gain | met |
-| Calibrated window, ns | 100 (budget) | 50.8 | 73.6 | 47.4 | gain | met |
-| Settling of a light step in one row, % of full output | 0.5 | no figure | 0.41 | 0.52 | chain | missed at fast |
-| Calibration time, clock cycles | 64 | no figure | 39.5 | 47.5 | chain | |
-| Power per column, uW | 60 (budget 58) | 57.35 | | | chain | from a run before the fresh clone's |
+| Gain after calibration, V/V | 3.88 to 4.12 | 4.003 | 3.993 | 3.972 | gain | met |
+| Gain on the extracted core, V/V (`fia_core` configuration) | 3.88 to 4.12 | 4.003 | 3.993 | 3.972 | gain | met |
+| Gain spread over mismatch, sigma/mean | 1.5% | 0.86% (20 samples) | | | gain | met |
+| Code found by the search | 8 to 55 (budget) | 41 | 37 | 44 | gain | met |
+| Calibrated window, ns | 100 (budget) | 52.1 | 75.3 | 48.7 | gain | met |
+| Settling of a light step in one row, % of full output | 0.5 | 0.276 | 0.243 | 0.115 | chain | met |
+| Calibration time, clock cycles | 64 | 39.5 | 39.5 | 47.5 | chain | met |
+| Power per column, uW | 60 (budget 58) | 57.35 | | | chain | met |
 | Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | startup | met |
-| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 114.0 | 106.4 | 122.1 | noise | met |
-| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 132.3 | 123.7 | 142.3 | noise | met |
-| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | no figure | no figure | no figure | lin | time-out |
-| Row memory, % of full output | 0.1 | no figure | stopped | no figure | memory | time-out |
+| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 113.3 | 106.2 | 121.8 | noise | met |
+| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 131.4 | 122.9 | 141.1 | noise | met |
+| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.025 | 0.032 | 0.045 | lin | met |
+| Row memory, % of full output | 0.1 | 0.129 | 0.202 | 0.228 | memory | missed |
+| Output reset residue, mV | 0.2 | 0.028 | 0.155 | 0.011 | memory | met |
 
-The power figure is the chain bench at typical from a run on the working tree with the same circuits and a
-2 ns print step (57.35 uW); the fresh clone's run of that bench did not finish. The planted faults were
-caught in both configurations, and the drawn core passed DRC and LVS. The noise figures are estimates from
-`.noise` and the sampled kT/C terms, because ngspice has no periodic noise analysis and its devices are
-silent in transient.
+The planted faults were caught in both configurations, and the drawn core passed DRC and LVS. The noise
+figures are estimates from `.noise` and the sampled kT/C terms, because ngspice has no periodic noise analysis
+and its devices are silent in transient.
 
-The crossings of the specification's ranges (`make crossings`, extracted core) gave gains of 3.98 to 4.02 V/V
-with codes 40 to 43, windows up to 97.5 ns (ss, 1.08 V, 125 C) and noise up to 139.6 uV (ff, 1.08 V, 125 C).
-The comparator, on its own bench over the locked corners and the crossings, moves its decision by 0.01 to
-0.17 mV per mV of output common mode, loads each output with 92 to 100 fF and decides in 4 to 12 ns; its
-offset sigma is 1.48 mV over 20 mismatch samples at typical (schematic), against a budget of 0.8 mV.
+The crossings of the specification's ranges (`make crossings`, extracted core) held start-up, noise (at most
+138.6 uV) and every comparator row. The gain bench read 4.006 to 4.030 V/V at three crossings and stopped
+with a time step too small at two, and at ss, 1.08 V, 125 C the calibrated window is 101.05 ns against a
+budget of 100 ns (design notes, Crossed corners). The comparator, on its own bench over the locked corners and
+the crossings, moves its decision by at most 0.17 mV per mV of output common mode, loads each output with 93
+to 100 fF and decides in 4 to 12 ns; its offset sigma is 1.48 mV over 20 mismatch samples at typical
+(schematic), against a budget of 0.8 mV.
 
 ## Use
 

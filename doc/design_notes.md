@@ -150,6 +150,18 @@ against the plan's target of 140 uV and the limit of 150 uV.
 The output reset was the other half of this entry. With a single-finger 16 um PMOS it left the outputs of an
 overexposed row 0.66 mV apart when it opened at slow; in fingers it leaves them within 0.003 mV.
 
+Each output on its own was further off. Once the memory bench ran through at slow, orst_residue read 0.82 mV
+against 0.2 mV (memory bench, slow, extracted core). The waveforms of a scratch run to 5.42 us showed why: the
+reset's dump and the AZ edge at 595 ns pull VCM, behind the bench's 1 kOhm, about 5 mV low, it was still 0.96
+mV low at 604.5 ns, and the outputs followed it with a time constant near 5.5 ns, because at ss, 1.08 V and -40
+C the reset NMOS has 0.43 V of gate drive at VCM and the 16 um PMOS carried the reset alone. In copies of the
+extracted netlist, twice the reset PMOS and its dummies left 0.156 mV and four times 0.062 mV, while a 2.4 pF
+MIM capacitor on VCM at the column made it worse (1.1 mV). The reset PMOS is now 32 um in four 8 um units and
+its dummy 16 um, drawn as units of the same count at twice the width, so the extracted netlist has no more
+devices. Run full1 reads 0.155 mV at slow, 0.028 mV at typical and 0.011 mV at fast. The extra load on
+the outputs lengthened the calibrated window by about 2.5% (52.1, 75.3 and 48.7 ns at typical, slow and fast,
+gain bench), and at ss, 1.08 V, 125 C to 101.05 ns, over the budget of 100 ns (crossings).
+
 ## Output common mode at the decision
 
 The first cut's outputs sat 6 to 10 mV above VCM when the comparator decided. A scratch copy of the op bench
@@ -243,12 +255,23 @@ needs about 2.8 uA and the detector's first stage about 2.4 uA while they run, f
 
 The sign-off run on a fresh clone then read 0.517% for settling at fast (chain bench, extracted core), against
 0.5%. A copy with the column sink back at 7.5 uA read 0.509%, so the sink is not the cause. The detector's
-input is still released by AZ, 15 ns before the window and 150 ns before it in the stretched row, and at 125 C
-its leakage moves the detection level in that time. A copy whose detector clamp and offset step follow WIN,
-like the replica's clamp, read 0.165% at fast (chain bench), which confirms the cause. That copy is not taken
-yet, because the same run drew 56.5 uA from VDD at fast against 35.8 uA, and where the extra current goes is
-not found yet. At typical the copy read 0.466% and 73.2 uW (chain bench, extracted core), so it needs more
-work before it can replace the current cell.
+input was released by AZ, 15 ns before the window and 150 ns before it in the stretched row, and at 125 C its
+leakage moved the detection level in that time. The detector's clamp, offset step and second-stage enable now
+follow WIN, like the replica's clamp, and the delay line has no AZ input. In the sign-off run of this revision on the working tree (run full1 below, extracted core) the chain bench
+reads 0.276% at typical, 0.243% at slow and 0.115% at fast, and 57.35 uW at typical.
+
+A first copy with that change drew 56.5 against 35.8 uA from VDD at fast and read 0.466% at typical. In a
+scratch run with a 0 V source in the delay line's supply, the copy drew 25.6 uA against 5.1 uA in the same row
+(chain deck to 3.2 us, fast, extracted core), in bursts of up to 190 uA in the 84 ns of AZ's low phase outside
+the window. The cause was a name: the clamp chain's second inverter drove a node called az, and SPICE names
+ignore case, so that node was the AZ port. In the copy it drove AZ high whenever WIN was low, against the AZ
+phase through its 1 kOhm, so AZ sat between the rails in those 84 ns of every row, in the core as well. In the cell as
+committed the same node had made the AZ port the input and the output of two inverters in a row, a latch that
+the phase had to flip at every edge; the memory bench at slow had stopped there with a time step too small
+(3.186 us, an AZ edge), and with the name gone it runs through (memory bench, slow, extracted core). Whether
+the same latch held up the chain bench at typical that did not finish in 45 minutes is not isolated; that
+bench has finished in every run since (458 s in run full1). No other cell has an inner node that matches a
+port's name apart from case (a scan of cells/ for the ports of each subcircuit).
 
 ## Comparator
 
@@ -301,6 +324,38 @@ took 823 s instead of 274 s. The benches print at 0.5 ns again, as before. There
 the window within 8 ps of the tight-tolerance run (50.799 against 50.807 ns, gain bench, extracted core) in
 502 s, with four runs sharing the machine.
 
+Two settings then bought most of that time back. The search's XSPICE bridges make ngspice cut its truncation
+tolerance trtol from 7 to 1 for the whole circuit, so the gain, chain and lin benches ran seven times tighter
+than the memory and startup benches, which have no search. Device evaluation is most of a run (455 of 521 s
+loading the matrix, 122,178 Newton iterations for 35,242 accepted time points, gain run at typical), so the
+time goes with the number of time points. With `set xtrtol=7` the same gain run took 344 s and read 4.0012
+against 4.0031 V/V with the window 50.780 against 50.798 ns; with a 1 ns print step as well, 284 s, 4.0017
+V/V and 50.765 ns (scratch copies of the gain deck before this revision's delay line, extracted core, several
+runs sharing the machine; tight-tolerance run 50.807 ns). The memory bench at fast, whose rows all use one
+code, gave the window in every row: 41.970 to 41.984 ns at 0.5 ns, 41.947 to 41.968 ns at 1 ns and 39.61 to
+40.96 ns at 2 ns, with the memory figure at 0.247, 0.250 and 0.782% (this revision's delay line, extracted
+core).
+
+With trtol at 7 and 1 ns, three of about 60 runs then stopped with a time step too small as a window closed:
+the lin bench at fast, at 13.459 us with no node named, so the step was cut by the truncation error and not by
+Newton failing, and the gain bench at two crossings (ff, 1.32 V, -40 C with no node named, and tt with wcs
+passives at ssig). In the last accepted points the detector's later stages, the trip latch, the power gate and
+S all switch, and en_b dips 0.12 V below ground. The stops went away with changes of the step sequence. The
+lin run ran through at 0.5 ns and with trtol at 1, both crossings at 0.5 ns, with trtol at 3 and with trtol at
+1, and the first one also with a shorter print range. Forty Newton iterations per point (itl4) stopped the lin
+run at the same time. A shunt of 1 TOhm from every node to ground (rshunt) let the lin deck run through too, but in
+the next sign-off run it moved the chain bench's settling figure at fast from 0.115% to 1.063% (the stretched
+row's output 2.1 mV higher) and stopped two mismatch samples of the gain bench and a planted-fault run of the
+startup bench with a time step too small at vcm, so it came out again; why it moved the stretched row is not
+isolated. The two crossings took 411 and 384 s with trtol at 3 and 456 and 432 s with trtol at 1 (1 ns, same
+machine load). A sign-off run with trtol at 3 then stopped three of the 20 mismatch samples of the gain bench
+the same way, as a window closed, with Newton failing at ssig in two and at vcm in one. SSIG drives the gate of
+the power gate's hv set device, whose drain en_b is the node that dips below ground, so that device, which then
+conducts in reverse, is the likely seat of these stops, but that is not isolated. The benches with the search
+keep trtol at 7, under which the sign-off run's gain, chain and memory runs all ran through, the lin bench
+prints at 0.5 ns, and the other benches longer than 4 us print at 1 ns. A stop of this kind can still void a
+run at a corner or a sample that has not been tried.
+
 ## Planted faults and the drawn core
 
 Once the readout configuration simulated the extracted core, the two planted faults in cells/fia_core.sp no
@@ -326,26 +381,36 @@ coupling capacitor by its own length. With the fault, the noise bench reads 341 
 
 ## Run times
 
-One thread per run, timed here while other runs shared the machine: the chain bench took 3.2 minutes (11
-rows), the startup bench 24 seconds and the noise bench 11 seconds for both temperatures. The gain bench's 21
-runs (nominal and 20 mismatch samples) took 7.7 minutes on 8 cores. The whole sign-off run, with both planted
-faults, took 11 to 12 minutes in the fresh-clone CI runs on 8 cores.
+One thread per run, with the readout and drawn-core configurations side by side on 8 cores. In the sign-off
+run of this revision on the working tree (run full1, with a 1 ns print step and trtol at 7 in every long
+bench), a gain run took 250 to 410 s, a chain run about 450 s, a lin run about 325 s and a startup run about
+165 s at 0.5 ns. The readout configuration's runs added up to 10,302 s, its spec check took 1360 s and its
+planted faults 166 s, and both configurations 1528 s. Since then the lin bench prints at 0.5 ns and the
+startup bench at 1 ns (87 s). With trtol at 1 and 0.5 ns a gain run had taken 9 to 12 minutes, and the
+fresh-clone CI of the previous revision 2656 s.
 
 ## Crossed corners
 
-Each block's shortest bench and the gain bench ran once at the five crossings of the specification's ranges
-(`make crossings`, extracted core). Start-up, noise, gain and the code the search finds held everywhere: the
-gain read 3.98 to 4.02 V/V with codes 40 to 43, and the noise at most 139.6 uV (ff, 1.08 V, 125 C). Two cases
-did not. At ss, 1.08 V, 125 C the longest code's window runs into WIN's fall (716 ns in the startup bench),
-because the tracking delay line stretches every code there; the search settles on code 40 with a window of
-97.5 ns that closes by 709 ns, so only codes above about 46 are cut. The comparator bench did not finish at
-that crossing within its time-out while the machine also ran the sign-off. Both stand in the pending list.
+Each block's shortest bench and the gain bench ran at the five crossings of the specification's ranges
+(`make crossings`, extracted core), once for the previous revision and again for this one. Start-up held
+everywhere (0 mV), the noise read at most 138.6 uV (ff, 1.08 V, 125 C), and the comparator met its four rows
+at all five crossings (trip point 0.023 to 0.070 mV, 0.008 to 0.166 mV per mV of common mode, 93 to 99.7 fF,
+4.3 to 9.6 ns). The gain bench read 4.006, 4.030 and 4.009 V/V at ff/1.08 V/125 C, ss/1.08 V/125 C and tt with
+bcs passives (codes 45, 41 and 42). It stopped with a time step too small at the other two (see Time step and
+the window's end), where copies of the same decks with the step sequence changed read 3.986 to 3.988 V/V with
+code 42 (ff, 1.32 V, -40 C) and 3.995 to 3.997 V/V with code 40 (tt with wcs passives).
+
+Two rows are missed at ss, 1.08 V, 125 C. The calibrated window is 101.05 ns against the budget of 100 ns,
+because the larger output reset added load, and it closes at 712.2 ns, inside WIN. The longest code's window
+(63 with RND) runs into WIN's fall (716.1 ns in the startup bench), because the tracking delay line stretches
+every code there. Both stand in the pending list.
 
 ## Runs that did not finish
 
-The first sign-off run of this revision on a fresh clone failed on time-outs, with other runs sharing the
-machine for its second half. The chain bench at typical did not finish in 45 minutes while the same bench at
-slow and fast took about 15 minutes each, and the memory bench at slow stopped at 3.186 us, where AZ rises,
-with a time step too small. Earlier runs with a 2 ns time step had stopped the same way at the window's close,
-where the detector's second stage switched inside one step (see the entry on the time step). The cause of
-the typical chain run's hang is not isolated yet.
+The first sign-off run of the previous revision on a fresh clone failed on time-outs, with other runs sharing
+the machine for its second half. The chain bench at typical did not finish in 45 minutes, and the memory bench
+at slow stopped at 3.186 us, an AZ edge, with a time step too small. The memory bench's stop came from the
+latch on AZ in the delay line (see Window that tracks gm), and that bench runs through since the latch is
+gone. The chain bench at typical has finished in about 7.5 minutes in every run since. Whether the latch had
+held it up is not isolated. The lin bench's stop at fast with a 1 ns print step is described under Time step
+and the window's end.
