@@ -19,14 +19,12 @@ over the 6-bit window code trims the gain to 4.0 V/V against a StrongARM compara
 
 ## Results
 
-The figures below come from a sign-off run of this revision's circuits on the working tree (`signoff run` on
-`signoff/readout.toml` and `signoff/fia_core.toml` side by side, run full1 in the design notes). Every bench
-simulated the FIA core extracted from its layout, capacitance only, and the other blocks from their
+The figures below come from the sign-off run of a fresh clone of commit 0bec7a2 (`.ci/run`, which ran
+`signoff run` on `signoff/readout.toml` and `signoff/fia_core.toml` side by side and took 22 minutes). Every
+bench simulated the FIA core extracted from its layout, capacitance only, and the other blocks from their
 schematics. Corners are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff,
-1.32 V, 3.6 V, 125 C, bcs). In that run the lin bench at fast stopped with a time step too small at its 1 ns
-print step; the lin bench prints at 0.5 ns since, and its figure at fast comes from a copy of that deck at
-0.5 ns, and the noise figures from single runs of the noise bench. Row memory is missed and stands in
-`signoff/pending`, and the model does not exist yet.
+1.32 V, 3.6 V, 125 C, bcs). The run ended SIGNOFF OPEN for the readout configuration, with row memory missed
+and the model not built (both in `signoff/pending`), and SIGNOFF PASS for the drawn core.
 
 | Figure | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -41,11 +39,14 @@ print step; the lin bench prints at 0.5 ns since, and its figure at fast comes f
 | Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | startup | met |
 | Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 113.3 | 106.2 | 121.8 | noise | met |
 | Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 131.4 | 122.9 | 141.1 | noise | met |
-| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.025 | 0.032 | 0.045 | lin | met |
+| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.027 | 0.013 | 0.045 | lin | met |
 | Row memory, % of full output | 0.1 | 0.129 | 0.202 | 0.228 | memory | missed |
 | Output reset residue, mV | 0.2 | 0.028 | 0.155 | 0.011 | memory | met |
 
-The planted faults were caught in both configurations, and the drawn core passed DRC and LVS. The noise
+The planted faults were caught in both configurations, and the drawn core passed DRC and LVS. The mismatch
+record (`make mismatch`, `doc/mismatch.md`) found codes 34 to 40 at slow and 42 to 47 at fast, with gains of
+3.92 to 4.08 V/V, and four of its 40 samples stopped with a time step too small (design notes, Time step and
+the window's end). The noise
 figures are estimates from `.noise` and the sampled kT/C terms, because ngspice has no periodic noise analysis
 and its devices are silent in transient.
 

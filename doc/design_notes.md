@@ -151,16 +151,17 @@ The output reset was the other half of this entry. With a single-finger 16 um PM
 overexposed row 0.66 mV apart when it opened at slow; in fingers it leaves them within 0.003 mV.
 
 Each output on its own was further off. Once the memory bench ran through at slow, orst_residue read 0.82 mV
-against 0.2 mV (memory bench, slow, extracted core). The waveforms of a scratch run to 5.42 us showed why: the
-reset's dump and the AZ edge at 595 ns pull VCM, behind the bench's 1 kOhm, about 5 mV low, it was still 0.96
-mV low at 604.5 ns, and the outputs followed it with a time constant near 5.5 ns, because at ss, 1.08 V and -40
-C the reset NMOS has 0.43 V of gate drive at VCM and the 16 um PMOS carried the reset alone. In copies of the
-extracted netlist, twice the reset PMOS and its dummies left 0.156 mV and four times 0.062 mV, while a 2.4 pF
-MIM capacitor on VCM at the column made it worse (1.1 mV). The reset PMOS is now 32 um in four 8 um units and
-its dummy 16 um, drawn as units of the same count at twice the width, so the extracted netlist has no more
-devices. Run full1 reads 0.155 mV at slow, 0.028 mV at typical and 0.011 mV at fast. The extra load on
-the outputs lengthened the calibrated window by about 2.5% (52.1, 75.3 and 48.7 ns at typical, slow and fast,
-gain bench), and at ss, 1.08 V, 125 C to 101.05 ns, over the budget of 100 ns (crossings).
+against 0.2 mV (memory bench, slow, extracted core). The waveforms of a scratch run to 5.42 us showed why. The
+reset's dump pulled VCM, behind the bench's 1 kOhm, 107 mV low at its start, VCM was still 5 mV low when AZ
+fell at 595 ns and 0.96 mV low at 604.5 ns, and the outputs followed it with a time constant near 5.5 ns,
+because at ss, 1.08 V and -40 C the reset NMOS has 0.43 V of gate drive at VCM and the 16 um PMOS carried the
+reset alone. In copies of the extracted netlist, twice the reset PMOS and its dummies left 0.156 mV and four
+times 0.062 mV, while a 2.4 pF MIM capacitor on VCM at the column made it worse (1.1 mV). The reset PMOS is
+now 32 um in four 8 um units and its dummy 16 um, drawn as units of the same count at twice the width, so the
+extracted netlist has no more devices. Run full1 reads 0.155 mV at slow, 0.028 mV at typical and 0.011 mV at
+fast. The extra load on the outputs lengthened the calibrated window by about 2.5% (52.1, 75.3 and 48.7 ns at
+typical, slow and fast, gain bench), and at ss, 1.08 V, 125 C to 101.05 ns, over the budget of 100 ns
+(crossings).
 
 ## Output common mode at the decision
 
@@ -257,21 +258,22 @@ The sign-off run on a fresh clone then read 0.517% for settling at fast (chain b
 0.5%. A copy with the column sink back at 7.5 uA read 0.509%, so the sink is not the cause. The detector's
 input was released by AZ, 15 ns before the window and 150 ns before it in the stretched row, and at 125 C its
 leakage moved the detection level in that time. The detector's clamp, offset step and second-stage enable now
-follow WIN, like the replica's clamp, and the delay line has no AZ input. In the sign-off run of this revision on the working tree (run full1 below, extracted core) the chain bench
-reads 0.276% at typical, 0.243% at slow and 0.115% at fast, and 57.35 uW at typical.
+follow WIN, like the replica's clamp, and the delay line has no AZ input. In the sign-off run of this revision
+(run full1 under Run times, extracted core) the chain bench reads 0.276% at typical, 0.243% at slow and 0.115%
+at fast, and 57.35 uW at typical.
 
 A first copy with that change drew 56.5 against 35.8 uA from VDD at fast and read 0.466% at typical. In a
 scratch run with a 0 V source in the delay line's supply, the copy drew 25.6 uA against 5.1 uA in the same row
 (chain deck to 3.2 us, fast, extracted core), in bursts of up to 190 uA in the 84 ns of AZ's low phase outside
-the window. The cause was a name: the clamp chain's second inverter drove a node called az, and SPICE names
+the window. The cause was a name. The clamp chain's second inverter drove a node called az, and SPICE names
 ignore case, so that node was the AZ port. In the copy it drove AZ high whenever WIN was low, against the AZ
-phase through its 1 kOhm, so AZ sat between the rails in those 84 ns of every row, in the core as well. In the cell as
-committed the same node had made the AZ port the input and the output of two inverters in a row, a latch that
-the phase had to flip at every edge; the memory bench at slow had stopped there with a time step too small
-(3.186 us, an AZ edge), and with the name gone it runs through (memory bench, slow, extracted core). Whether
-the same latch held up the chain bench at typical that did not finish in 45 minutes is not isolated; that
-bench has finished in every run since (458 s in run full1). No other cell has an inner node that matches a
-port's name apart from case (a scan of cells/ for the ports of each subcircuit).
+phase through its 1 kOhm, so AZ sat between the rails in those 84 ns of every row, in the core as well. In the
+committed cell the same node had made the AZ port the input and the output of two inverters in a row, a latch
+that the phase had to flip at every edge. The memory bench at slow had stopped there with a time step too
+small (3.186 us, an AZ edge), and with the name gone it runs through (memory bench, slow, extracted core).
+Whether the same latch held up the chain bench at typical that did not finish in 45 minutes is not isolated.
+That bench has finished in every run since (458 s in run full1). No other cell has an inner node that matches
+a port's name apart from case (a scan of cells/ for the ports of each subcircuit).
 
 ## Comparator
 
@@ -349,12 +351,18 @@ row's output 2.1 mV higher) and stopped two mismatch samples of the gain bench a
 startup bench with a time step too small at vcm, so it came out again; why it moved the stretched row is not
 isolated. The two crossings took 411 and 384 s with trtol at 3 and 456 and 432 s with trtol at 1 (1 ns, same
 machine load). A sign-off run with trtol at 3 then stopped three of the 20 mismatch samples of the gain bench
-the same way, as a window closed, with Newton failing at ssig in two and at vcm in one. SSIG drives the gate of
-the power gate's hv set device, whose drain en_b is the node that dips below ground, so that device, which then
-conducts in reverse, is the likely seat of these stops, but that is not isolated. The benches with the search
-keep trtol at 7, under which the sign-off run's gain, chain and memory runs all ran through, the lin bench
-prints at 0.5 ns, and the other benches longer than 4 us print at 1 ns. A stop of this kind can still void a
-run at a corner or a sample that has not been tried.
+the same way, as a window closed, with Newton failing at ssig in two and at vcm in one. With trtol at 7 and 1
+ns the fresh-clone CI of commit 0bec7a2 ran through, but a first mismatch record stopped two of its first
+eight samples at slow at 3.095 us. A run of one of them to that time showed where: the last accepted step was
+a whole 1 ns long and ended with the detector's third stage half way through its fall (d3 from 1.046 to 0.762
+V, d2 at mid-rail), and from that point no step, however short, converged. The first stage ramps slowly, so
+the truncation error sees nothing coming until the later stages switch inside one step. With the gain bench at
+0.5 ns, one of the first eight samples at slow stopped the same way (6.286 us, d3 falling through mid-rail
+over three 0.5 ns steps, Newton failing at vcm), so the shorter step does not remove the stop, and why no
+short step converges from there is not found. The gain and chain benches print at 1 ns with trtol at 7, as in
+the CI run, and the lin bench at 0.5 ns, where its run at fast ran through. The memory and startup benches
+print at 1 ns and have not stopped in any run so far, which is no proof that they cannot. The mismatch record
+lists the samples that stopped.
 
 ## Planted faults and the drawn core
 
@@ -386,8 +394,10 @@ run of this revision on the working tree (run full1, with a 1 ns print step and 
 bench), a gain run took 250 to 410 s, a chain run about 450 s, a lin run about 325 s and a startup run about
 165 s at 0.5 ns. The readout configuration's runs added up to 10,302 s, its spec check took 1360 s and its
 planted faults 166 s, and both configurations 1528 s. Since then the lin bench prints at 0.5 ns and the
-startup bench at 1 ns (87 s). With trtol at 1 and 0.5 ns a gain run had taken 9 to 12 minutes, and the
-fresh-clone CI of the previous revision 2656 s.
+startup bench at 1 ns (87 s). The fresh-clone CI of commit 0bec7a2 then took 22 minutes, with 1237 s for the
+readout configuration's spec check, 81 s for its planted faults and 340 s for the drawn core's, and its figures
+equal run full1's except the lin bench's. With trtol at 1 and 0.5 ns a gain run had taken 9 to 12 minutes,
+and the fresh-clone CI of the previous revision 2656 s.
 
 ## Crossed corners
 
