@@ -140,8 +140,8 @@ and its part stands in ``signoff/pending``.
        and ended at 2.9 to 3.4 V/V at the hot low-supply crossings.
      - serious
      - The delay line times the window with a replica of a core inverter that is clamped at its trip point
-       until WIN rises and then charges the timing node with its own gm. Budget: code 8 to 55 at every corner, crossing and at
-       three sigma.
+       until WIN rises and then charges the timing node with its own gm. Budget: code 8 to 55 at every
+       corner, crossing and at three sigma.
      - The gain bench's ``code`` at the locked corners and the crossings' ``code`` row, and the mismatch record
        (``make mismatch``, ``doc/mismatch.md``): codes 34 to 40 at slow and 42 to 47 at fast, with four of its
        40 samples stopped by the simulator (listed in ``signoff/pending``).

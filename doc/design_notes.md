@@ -396,7 +396,9 @@ bench), a gain run took 250 to 410 s, a chain run about 450 s, a lin run about 3
 planted faults 166 s, and both configurations 1528 s. Since then the lin bench prints at 0.5 ns and the
 startup bench at 1 ns (87 s). The fresh-clone CI of commit 0bec7a2 then took 22 minutes, with 1237 s for the
 readout configuration's spec check, 81 s for its planted faults and 340 s for the drawn core's, and its figures
-equal run full1's except the lin bench's. With trtol at 1 and 0.5 ns a gain run had taken 9 to 12 minutes,
+equal run full1's except the lin bench's. The same CI on a fresh clone of commit 74b1247, which changed only
+records, took 27.6 minutes with the same figures (readout spec check 1530 s), so the time varies by a few
+minutes from run to run on this machine. With trtol at 1 and 0.5 ns a gain run had taken 9 to 12 minutes,
 and the fresh-clone CI of the previous revision 2656 s.
 
 ## Crossed corners
