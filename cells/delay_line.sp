@@ -13,8 +13,8 @@ XMW3P step_n win_d VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps
 * The clamps open on hold and hold_b two gates after WIN rises, as the replica's clamp opens and before its
 * gate step. Two inverters later the offset step moves din, and two after that the second stage is enabled, so
 * neither edge can reach a node that is still clamped. Released with AZ instead, din drifted with the leakage
-* at 125 C for the 15 ns before WIN, and for 150 ns in the chain bench's stretched row, so the two windows
-* differed by 0.5% of the output at fast.
+* at 125 C for the 15 ns before WIN, and for 150 ns in the chain bench's stretched row, and the settling
+* figure read 0.517% at fast.
 XMA1N hold_b win_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMA1P hold_b win_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMA2N hold hold_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u

@@ -60,8 +60,8 @@ and its part stands in ``signoff/pending``.
      - serious
      - Full-VDD reservoir and VCM at mid-rail.
      - The op bench prints the trip point, the inverter current, the output reset switch at VCM, the gain at
-       code 32 and the rails' margins over the outputs at the end of a full-scale window, at each corner; the
-       lin bench at the fast corner (row linearity).
+       code 32 and the rails' margins over the outputs at the end of a full-scale window, at each corner (run
+       by ``signoff sim``; no sign-off row reads it); the lin bench at the fast corner (row linearity).
    * - R7
      - Leaving out the droop and alpha put T_S near 50 ns at typical, and T_S(63) could pass 720 ns.
      - moderate

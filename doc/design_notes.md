@@ -423,6 +423,6 @@ The first sign-off run of the previous revision on a fresh clone failed on time-
 the machine for its second half. The chain bench at typical did not finish in 45 minutes, and the memory bench
 at slow stopped at 3.186 us, an AZ edge, with a time step too small. The memory bench's stop came from the
 latch on AZ in the delay line (see Window that tracks gm), and that bench runs through since the latch is
-gone. The chain bench at typical has finished in about 7.5 minutes in every run since. Whether the latch had
+gone. The chain bench at typical has finished in every run since (458 s in run full1). Whether the latch had
 held it up is not isolated. The lin bench's stop at fast with a 1 ns print step is described under Time step
 and the window's end.
