@@ -8,6 +8,7 @@ all: rtl timing layout
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
 
 timing: benches/row_timing.inc
 benches/row_timing.inc: scripts/row_timing.py
@@ -45,6 +46,19 @@ clean:
 .PHONY: mismatch
 mismatch: all
 	$(PYTHON) scripts/mismatch_record.py
+
+# The model's records at the locked corners, which the search bench reads, and the datasheet's plots. Both
+# are generated and committed with their generators. The model's bench runs python3 from the virtual
+# environment that .ci/run makes.
+.PHONY: model-params plots
+model-params: all
+	for corner in typ slow fast; do \
+		PATH="$(abspath build/venv/bin):$$PATH" $(SIGNOFF) sim signoff/readout.toml model --corner $$corner || exit 1; \
+		cp build/signoff/readout.sim.model/spec/model/$$corner/model.json model/params/$$corner.json || exit 1; \
+	done
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 # the crossings of the specification's ranges, outside CI; the report stays under build/signoff/crossings
 .PHONY: crossings

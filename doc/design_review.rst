@@ -32,7 +32,8 @@ and its part stands in ``signoff/pending``.
      - serious
      - The search samples the strobe on the falling edge at 750 ns.
      - The chain bench's ``cal_cycles`` with the row table's strobe, through the co-simulated search
-       (row cal_cycles).
+       (row cal_cycles), and the logic bench, which drives the strobe with the row table's timing (row
+       search_bench); the planted fault ``strobe_on_rising_edge`` is caught there.
    * - R3
      - A current-fed reservoir could not reach its level in the first calibration rows, so the first decisions
        were forced.
@@ -194,7 +195,8 @@ and its part stands in ``signoff/pending``.
      - The first calibration decision follows a mode change into calibration.
      - moderate
      - The search holds CAL high while RST_N is low, so the rows before the release already sample VCAL.
-     - The memory bench's row into calibration. The logic bench that checks CAL during reset is not built yet.
+     - The memory bench's row into calibration, and the logic bench, which checks CAL from the start of the row
+       of every decision and during every reset (row search_bench).
    * - M5
      - The noise table budgeted below its own estimate and ignored the fast corner's smaller capacitors.
      - moderate

@@ -26,3 +26,14 @@ $(COSIM_CARD): cosim-card
 	@printf '* d_cosim model of the start-up search, written by make rtl\n.model cal_search_cosim d_cosim simulation="%s" delay=1n\n' \
 		'$(abspath $(COSIM_SO))' > $@.new
 	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; echo "wrote $@"; fi
+
+# The search's logic bench and reset test outside sign-off, in build/logic. The logic bench asks the
+# model for its gain table unless SEARCH_TABLE names one.
+.PHONY: logic reset-test
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=$(abspath build/logic) sh benches/logic/run_logic.sh $(SEARCH_TABLE)
+
+reset-test:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=$(abspath build/logic) sh benches/logic/run_reset.sh

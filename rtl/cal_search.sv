@@ -1,8 +1,9 @@
 // The start-up search trims the window delay code by successive approximation from 6'b100000, one
 // decision per row, and holds cal high meanwhile. On each new comparator strobe seen at a falling clk
 // edge it clears the trial bit when cmp is high (gain above target) and sets the next lower bit.
-// Strobes that come fewer than seven rising clk edges after the release are ignored, so the first
-// decision always comes from a whole row run with cal high.
+// Strobes that come fewer than seven rising clk edges after the release are ignored, so a release off
+// the row start cannot decide on a part row. The first decision comes from a whole row run with cal high
+// as long as a reset asserted during normal rows lasts two rows, which the sensor's timing must ensure.
 
 module cal_search (
     input  logic       clk,

@@ -19,36 +19,47 @@ over the 6-bit window code trims the gain to 4.0 V/V against a StrongARM compara
 
 ## Results
 
-The figures below come from the sign-off run of a fresh clone of commit 0bec7a2 (`.ci/run`, which ran
-`signoff run` on `signoff/readout.toml` and `signoff/fia_core.toml` side by side and took 22 minutes). Every
-bench simulated the FIA core extracted from its layout, capacitance only, and the other blocks from their
-schematics. Corners are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff,
-1.32 V, 3.6 V, 125 C, bcs). The run ended SIGNOFF OPEN for the readout configuration, with row memory missed
-and the model not built (both in `signoff/pending`), and SIGNOFF PASS for the drawn core.
+The datasheet (`doc/datasheet.md`) gives every figure with its source and the run that made it; this table
+gives the main ones. The transistor figures come from the sign-off run of a fresh clone of commit 0bec7a2 (`.ci/run`,
+which ran `signoff run` on `signoff/readout.toml` and `signoff/fia_core.toml` side by side and took 22 minutes),
+repeated with the same figures on commit 74b1247; the circuits, benches and search logic have not changed since.
+Every bench simulated the FIA core extracted from its layout, capacitance only, and the other blocks from their
+schematics. The model's figures come from its bench run through `signoff sim` at each locked corner on this
+revision (as `make model-params` runs it), whose records are in `model/params/`. Corners are typical (tt, 1.2 V,
+3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff, 1.32 V, 3.6 V, 125 C, bcs).
 
-| Figure | Limit | Typical | Slow | Fast | Bench | Status |
+| Figure | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Gain after calibration, V/V | 3.88 to 4.12 | 4.003 | 3.993 | 3.972 | gain | met |
-| Gain on the extracted core, V/V (`fia_core` configuration) | 3.88 to 4.12 | 4.003 | 3.993 | 3.972 | gain | met |
-| Gain spread over mismatch, sigma/mean | 1.5% | 0.86% (20 samples) | | | gain | met |
-| Code found by the search | 8 to 55 (budget) | 41 | 37 | 44 | gain | met |
-| Calibrated window, ns | 100 (budget) | 52.1 | 75.3 | 48.7 | gain | met |
-| Settling of a light step in one row, % of full output | 0.5 | 0.276 | 0.243 | 0.115 | chain | met |
-| Calibration time, clock cycles | 64 | 39.5 | 39.5 | 47.5 | chain | met |
-| Power per column, uW | 60 (budget 58) | 57.35 | | | chain | met |
-| Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | startup | met |
-| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 113.3 | 106.2 | 121.8 | noise | met |
-| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 131.4 | 122.9 | 141.1 | noise | met |
-| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.027 | 0.013 | 0.045 | lin | met |
-| Row memory, % of full output | 0.1 | 0.129 | 0.202 | 0.228 | memory | missed |
-| Output reset residue, mV | 0.2 | 0.028 | 0.155 | 0.011 | memory | met |
+| Gain after calibration, V/V | 3.88 to 4.12 | 4.003 | 3.993 | 3.972 | gain bench, extracted | met |
+| Gain spread over mismatch, sigma/mean | 1.5% | 0.86% (20 samples) | | | gain bench, extracted | met |
+| Code found by the search | 8 to 55 (budget) | 41 | 37 | 44 | gain bench, extracted | met |
+| Calibrated window, ns | 100 (budget) | 52.1 | 75.3 | 48.7 | gain bench, extracted | met |
+| Settling of a light step in one row, % of full output | 0.5 | 0.276 | 0.243 | 0.115 | chain bench, extracted | met |
+| Calibration time, clock cycles | 64 | 39.5 | 39.5 | 47.5 | chain bench, extracted | met |
+| Power per column, uW | 60 (budget 58) | 57.35 | | | chain bench, extracted | met |
+| Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | startup bench, extracted | met |
+| Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 113.3 | 106.2 | 121.8 | noise bench, extracted | met |
+| Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 131.4 | 122.9 | 141.1 | noise bench, extracted | met |
+| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.027 | 0.013 | 0.045 | lin bench, extracted | met |
+| Row memory, % of full output | 0.1 | 0.129 | 0.202 | 0.228 | memory bench, extracted | missed |
+| Output reset residue, mV | 0.2 | 0.028 | 0.155 | 0.011 | memory bench, extracted | met |
+| Model's calibrated gain against the transistors', % | 2 | 0.51 | 0.60 | 0.74 | model bench, model and extracted | met |
+| Gain step per code at the calibrated code, % | | 1.14 | 1.24 | 1.00 | model | printed |
+| Integrator nonlinearity over the record, % of full output | | 0.033 | 0.016 | 0.061 | model | printed |
+| Input-referred noise at the corner's temperature, uVrms | | 115.9 | 94.9 | 145.3 | model | printed |
+| Column fixed-pattern gain before and after the trim, % | | 0.68 and 0.63 | 1.16 and 0.63 | 0.46 and 0.63 | model | printed |
+| Search bench failures | 0 | 0 | | | logic bench, RTL in Icarus | met |
+| Unknown outputs after reset | 0 | 0 | | | reset test, RTL in Icarus | met |
+| Route violations of the search | 0 | 0 | | | OpenROAD flow | met |
+| Setup and hold slack of the search, ns | 0 | | 9.03 and 0.44 | 9.61 and 0.18 | OpenROAD flow, 5% derate | met |
 
-The planted faults were caught in both configurations, and the drawn core passed DRC and LVS. The mismatch
-record (`make mismatch`, `doc/mismatch.md`) found codes 34 to 40 at slow and 42 to 47 at fast, with gains of
-3.92 to 4.08 V/V, and four of its 40 samples stopped with a time step too small (design notes, Time step and
-the window's end). The noise
-figures are estimates from `.noise` and the sampled kT/C terms, because ngspice has no periodic noise analysis
-and its devices are silent in transient.
+The logic rows come from `signoff sim signoff/readout.toml` on the benches logic, reset and flow on this
+revision. The planted faults were caught in both configurations, and the drawn core passed DRC and LVS, in
+the sign-off run named above; the model's and the search's planted faults are new in this revision. The
+mismatch record (`make mismatch`, `doc/mismatch.md`) found codes 34 to 40 at slow and 42 to 47 at fast, with
+gains of 3.92 to 4.08 V/V, and four of its 40 samples stopped with a time step too small (design notes, Time
+step and the window's end). The noise figures are estimates from `.noise` and the sampled kT/C terms, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The crossings of the specification's ranges (`make crossings`, extracted core) held start-up, noise (at most
 138.6 uV) and every comparator row. The gain bench read 4.006 to 4.030 V/V at three crossings and stopped
@@ -67,13 +78,17 @@ to 100 fF and decides in 4 to 12 ns; its offset sigma is 1.48 mV over 20 mismatc
 | `make check` | what CI runs: builds everything from source, runs the tests (`pytest`), runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending` |
 | `make crossings` | runs each block's shortest bench, and the gain bench, at the crossings of the specification's ranges (`crossings/crossings.toml`, outside CI) |
 | `make mismatch` | runs the gain bench with 20 mismatch samples at slow and at fast and writes `doc/mismatch.md` (outside CI) |
+| `make model-params` | runs the model's bench at the three locked corners and writes its records to `model/params/`, which the search bench reads (outside CI) |
+| `make plots` | draws the datasheet's plots into `doc/plots/` from `model/params/` and the last sign-off runs |
+| `make logic`, `make reset-test` | the search bench and the reset test in Icarus, in `build/logic/` |
+| `make flow` | takes the search through the kit's OpenROAD flow in `build/flow/` and prints its violations and slack |
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and not part of this
 repository. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, with its reason.
 
 The other tools come with the machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator
-(through `ngspice vlnggen`), Icarus Verilog, Yosys and KLayout with its Python module. `.ci/run` installs the Python packages of
+(through `ngspice vlnggen`), Icarus Verilog, Yosys, KLayout with its Python module and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` installs the Python packages of
 `requirements.txt` into a virtual environment under `build/`.
 
 ## Layout of the repository
@@ -83,13 +98,15 @@ The other tools come with the machine image: ngspice 45 with the IHP SG13G2 kit 
 | `cells/` | one SPICE subcircuit per block, and the top level `readout_column` that only wires them |
 | `rtl/` | the start-up search in SystemVerilog, its d_cosim wrapper and its make rules |
 | `layout/` | the script that draws the FIA core, and its make rules |
-| `benches/` | the ngspice testbenches and the shared row timing (generated by `scripts/row_timing.py`) |
+| `benches/` | the ngspice testbenches, the shared row timing (generated by `scripts/row_timing.py`), the model's block decks (`benches/model/`) and the search's Icarus benches (`benches/logic/`) |
 | `measure/` | measurement code that the benches' post scripts run (linearity fit, noise estimate) |
-| `scripts/` | the row timing generator and the mismatch record |
+| `model/` | the Python model (window against code, the core's transfer, noise, mismatch, the search, column fixed-pattern gain), its command bench and its records at the locked corners |
+| `flow/` | the script, configuration and constraints that take the search through the kit's OpenROAD flow |
+| `scripts/` | the row timing generator, the mismatch record and the datasheet's plots |
 | `signoff/` | the sign-off configurations (readout channel, drawn core), the locked limits and the pending list |
 | `crossings/` | the configuration for the crossings of the specification's ranges, kept out of CI |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults |
-| `doc/` | design notes, the design review table, the mismatch record and the layout picture |
+| `doc/` | the datasheet and its plots, design notes, the design review table, the mismatch record and the layout picture |
 
 ## Ports
 

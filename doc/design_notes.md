@@ -3,7 +3,7 @@
 Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from
 the runs named in each entry: schematic simulations (ngspice 45, IHP SG13G2 models) or runs with the drawn FIA
 core extracted from its layout, which every bench of the readout configuration has used since the core was
-drawn. Nothing here comes from the model, which does not exist yet.
+drawn. Figures from the model are marked as such in the entries about it.
 
 ## Operating point of the inverter pair
 
@@ -426,3 +426,57 @@ latch on AZ in the delay line (see Window that tracks gm), and that bench runs t
 gone. The chain bench at typical has finished in every run since (458 s in run full1). Whether the latch had
 held it up is not isolated. The lin bench's stop at fast with a 1 ns print step is described under Time step
 and the window's end.
+
+## The model's block runs
+
+The model (`model/`, bench `model`) takes its parameters from block runs at the corner and compares its
+calibration with the gain bench's, run inside the same bench. Its first cuts met these faults.
+
+- The delay line's deck ran 255 s at typical with a 0.1 ns print step, because ngspice caps the time step at
+  the print step. At 0.5 ns it runs in 77 s and the windows moved by at most 0.02 ns.
+- The noise bench's deck never runs at -40 C in the sign-off, only at 27 and 125 C. At the slow corner its
+  operating point failed with the 10 TOhm shunt and ngspice's transient operating point had not ended after
+  ten minutes. The model's copy of the deck uses 1 TOhm, which at typical moved the capacitances by under
+  1e-4 and the total noise by 0.02% (scratch runs).
+- The mismatch deck met the same failure at slow in a quieter form: the transient operating point finished,
+  but with a core switched off in two of twelve samples (alpha times gm near 1e-7 S against 4e-5 S), which
+  read as a gm sigma of 38% and a fixed-pattern gain of 88%. The deck now has the 1 TOhm shunt, with which
+  both samples read normally, and the model refuses a sample that lies more than a factor of 2 from the others.
+- The delay line's windows are not exactly additive in the bits: code 63 reads 0.42 ns (typical), 0.90 ns
+  (slow) and 0.26 ns (fast) shorter than the sum of its bits' windows. The model keeps the bits additive and
+  prints the difference as `window_full_scale_error_ns`. At the calibrated code it is worth a few tenths of a
+  percent of gain.
+- The window sweep uses a source for S with 1 ns edges and a 30 fF load estimate on the delay line's S. The
+  start delay t_ov that the model fits (3.3 to 3.9 ns) takes up the difference between that source and the
+  delay line's own edges together with the core's precharge overlap.
+
+## Search bench and reset test
+
+The search bench (`benches/logic/search_tb.sv`, Icarus) checks every step against a reference search, and
+the planted fault `strobe_on_rising_edge` is caught with 135 failures. Of the mutants tried in scratch runs, a
+level-sensitive strobe and a settle count of 2 pass, because there is only one falling edge inside the strobe
+and the two-row reset rule already keeps the stale window out. Removing the settle counter, inverting CMP,
+five decisions, a reset code of 0, RND stuck at 0, CAL low during reset and no DONE gate are caught. The
+reset test misses an `edges` counter without a reset, because Icarus treats an unknown `if` as false and the
+outputs stay known, and the search bench catches that one.
+
+The search's header had said that the first decision always follows a whole row with CAL high. A short reset
+after DONE, asserted after a row start and released within the first 100 ns, breaks that (41 of 59 columns
+in a scratch run with 40 ns resets), because the seven settle edges then end before the row's strobe. The
+architecture asks for a reset of two rows during normal rows, so the header now says so and the bench keeps
+to it.
+
+Icarus 13 returns 1 from `$isunknown` of a concatenation even when every bit is known, so both benches test
+each output on its own.
+
+## The search through the OpenROAD flow
+
+`flow/run_flow.py` runs the kit's stock flow for ihp-sg13g2 with the slow and fast Liberty, then times the
+routed search once per corner with that corner's Liberty alone and the 5% derates of the SDC. The port budgets
+in `flow/constraint.sdc` come from the row table: the strobe arrives 40 to 70 ns after a falling CLK edge,
+CMP 70 to 90 ns after it (the comparator decided in under 12 ns at ss, 1.08 V, 125 C), and the code must settle
+30 ns after its deciding edge. RST_N is released with a rising CLK edge, so it is asynchronous to the settle
+counter; it has a 10 ns maximum delay and no hold check. Whether the counter sees that first edge only decides
+whether the first strobe is taken. The clock tree builder adds three unloaded inverters, which break the
+Liberty's 1 fF minimum capacitance; no figure counts them.
+
