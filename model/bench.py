@@ -3,6 +3,7 @@ calibrates, and one calibration on transistors is compared with it."""
 
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,6 +18,19 @@ SPREAD_SAMPLES = 12
 
 
 def run(corner):
+    # The calibration on transistors and the Monte Carlo need nothing from the other block runs, so they run
+    # beside them, one ngspice process each.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        calibrating = pool.submit(calibration.simulate, corner)
+        spreading = pool.submit(spread.simulate, corner, SPREAD_SAMPLES)
+        try:
+            return model(corner, calibrating, spreading)
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+
+def model(corner, calibrating, spreading):
     windows = window.Window(window.simulate(corner))
     spectra = noise.simulate(corner)
     middle = SWEEP_MARGIN * 4.0 / spectra.k_per_s * 1e9
@@ -36,10 +50,10 @@ def run(corner):
     variances = noise.terms(spectra, kelvin, (length_ns - core.t_ov) * 1e-9, calibrated)
     noise_uv = noise.total_uv(variances)
 
-    spreads = spread.simulate(corner, SPREAD_SAMPLES)
+    spreads = spreading.result()
     before, after, codes = fpn.fixed_pattern(gain, spreads, noise_v=calibrated * noise_uv * 1e-6)
 
-    transistor_gain, transistor_code, transistor_ts = calibration.simulate(corner)
+    transistor_gain, transistor_code, transistor_ts = calibrating.result()
 
     figures = {
         "gain_error_pct": 100 * abs(calibrated - transistor_gain) / transistor_gain,

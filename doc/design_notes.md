@@ -401,6 +401,15 @@ records, took 27.6 minutes with the same figures (readout spec check 1530 s), so
 minutes from run to run on this machine. With trtol at 1 and 0.5 ns a gain run had taken 9 to 12 minutes,
 and the fresh-clone CI of the previous revision 2656 s.
 
+The model, the search's benches and the flow took the fresh-clone CI of commit 53031fe to 57.5 minutes: 2063 s
+for the readout configuration's spec check and 1307 s for its planted faults, with 290 minutes of CPU in all.
+In the spec check the 23 gain runs took 276 to 429 s each (about half of the check's CPU), a model run 708 to
+752 s, a lin run about 600 s and the flow 135 s. The planted comparator fault ran the model's bench at all three
+corners, two at a time, after every other check had ended. Since then the model's bench runs its calibration
+on transistors and its Monte Carlo beside its other block runs, and the comparator fault is tried on a row of
+its own at typical alone (`model_agreement_typ`), so the faults take one model run. The spec check is bound by
+its CPU (about 31 minutes of its runs on 8 cores), so CI stays above the 30 minutes it aims at.
+
 ## Crossed corners
 
 Each block's shortest bench and the gain bench ran at the five crossings of the specification's ranges
