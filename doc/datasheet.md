@@ -193,8 +193,8 @@ typical the model's stops one code lower, which brings its calibrated gain to wi
 
 The model's comparator offset comes from the input pairs alone and leaves out the latch's share, which the
 comparator bench measures in full (1.48 mV, schematic), and the decision noise is the readout's own noise at
-the output. The spread after the trim (0.63%) is therefore lower than the gain bench's 0.86% over 20 mismatch
-samples. Before the trim, the column's gain spreads with its inverters' gm and with the replica, which has a
+the output. This is one reason why the spread after the trim (0.63%) is lower than the gain bench's 0.86% over
+20 mismatch samples; the others were not looked for. Before the trim, the column's gain spreads with its inverters' gm and with the replica, which has a
 quarter of a core inverter's area; the trim then leaves about half a code step of rounding and the comparator's
 offset, so at typical and fast the trim does not narrow the spread. Its purpose is the corner spread, which at
 a fixed code 32 is 3.60, 3.74 and 3.48 V/V in the model (typical, slow, fast).

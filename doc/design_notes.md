@@ -408,7 +408,9 @@ In the spec check the 23 gain runs took 276 to 429 s each (about half of the che
 corners, two at a time, after every other check had ended. Since then the model's bench runs its calibration
 on transistors and its Monte Carlo beside its other block runs, and the comparator fault is tried on a row of
 its own at typical alone (`model_agreement_typ`), so the faults take one model run. The spec check is bound by
-its CPU (about 31 minutes of its runs on 8 cores), so CI stays above the 30 minutes it aims at.
+its CPU (about 31 minutes of its runs on 8 cores), so CI stays above the 30 minutes it aims at. The
+fresh-clone CI of commit 98f0585, with those two changes, took 40.8 minutes (spec check 2032 s, planted faults
+338 s) and failed on two things described under Runs that did not finish.
 
 ## Crossed corners
 
@@ -435,6 +437,14 @@ latch on AZ in the delay line (see Window that tracks gm), and that bench runs t
 gone. The chain bench at typical has finished in every run since (458 s in run full1). Whether the latch had
 held it up is not isolated. The lin bench's stop at fast with a 1 ns print step is described under Time step
 and the window's end.
+
+The fresh-clone CI of commit 98f0585 failed twice over. The three lin runs started 20 minutes into the spec
+check, beside the model's runs, which now keep three ngspice processes each, and none had finished when the
+bench's 12-minute time-out stopped it (they had taken 587 to 638 s in the CI of commit 53031fe). The lin bench
+now has 20 minutes. The planted fault `coupling_cap_decimal` failed in its build: the kit's PCell library
+writes a preprocessed module to the temporary folder under a fixed name and deletes it after loading, and
+the two faults that rebuild the layout ran KLayout at the same moment in their own copies. The layout rule
+now gives each clone a temporary folder of its own under `build/`.
 
 ## The model's block runs
 
@@ -488,4 +498,3 @@ CMP 70 to 90 ns after it (the comparator decided in under 12 ns at ss, 1.08 V, 1
 counter; it has a 10 ns maximum delay and no hold check. Whether the counter sees that first edge only decides
 whether the first strobe is taken. The clock tree builder adds three unloaded inverters, which break the
 Liberty's 1 fF minimum capacitance; no figure counts them.
-
