@@ -1,7 +1,7 @@
 """Column fixed-pattern gain before and after the trim, over a few thousand simulated columns.
 
-Each column draws both sides' alpha, gm and C_L, its replica's current and every unit capacitor of its delay
-line from the measured spreads. Before the trim every column sits at the nominal column's code; after it, each
+Each column draws both sides' alpha, gm and C_L, its replica's current and the weight of each bit of its delay
+line (2^i units, so the unit's spread over sqrt(2^i)) from the measured spreads. Before the trim every column sits at the nominal column's code; after it, each
 runs its own search against a comparator with its own offset and with the readout's noise on every decision.
 
     G_j(code) = k_j / k * G_core(r_j * T_S,j(code)),   k_j = (k_p,j + k_n,j) / 2

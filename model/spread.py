@@ -13,6 +13,7 @@ from model.spice import ROOT, expand, need
 
 SAMPLES = 16
 FIRST_SEED = 101
+# about the tail current that each input device carries as the StrongARM starts to integrate (an estimate)
 PAIR_CURRENT = "10u"
 FIGURES = ("alpha_p", "alpha_n", "agm_p", "agm_n", "cl_p", "cl_n", "cu", "dvgs_a", "dvgs_b")
 CORE_UNITS = 4
