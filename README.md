@@ -4,8 +4,9 @@ bedrock-column-readout is a column readout channel for an automotive high-frame-
 IHP SG13G2. It carries one pixel column to the 1 pF-per-side differential sampling capacitors of a column ADC
 in every 800 ns row. A floating inverter amplifier (FIA) integrates the CDS difference of the pixel's reset and
 signal levels over a window T_S, so its gain is α·gm·T_S/C_L. The window is timed by a replica of one of the
-FIA's inverter units, so T_S follows C_L/gm over the corners, and at power-up a successive-approximation search
-over the 6-bit window code trims the gain to 4.0 V/V against a StrongARM comparator.
+FIA's inverter units, so T_S follows C_L/gm in part over the corners (datasheet, Calibration), and at power-up
+a successive-approximation search over the 6-bit window code trims the gain to 4.0 V/V against a StrongARM
+comparator.
 
 ```
             VDDH domain (3.0-3.6 V)                     |  VDD domain (1.08-1.32 V)
@@ -24,9 +25,12 @@ gives the main ones. The transistor figures come from the sign-off run of a fres
 which ran `signoff run` on `signoff/readout.toml` and `signoff/fia_core.toml` side by side and took 22 minutes),
 repeated with the same figures on commit 74b1247; the circuits, benches and search logic have not changed since.
 Every bench simulated the FIA core extracted from its layout, capacitance only, and the other blocks from their
-schematics. The model's figures come from its bench run through `signoff sim` at each locked corner on this
-revision (as `make model-params` runs it), whose records are in `model/params/`. Corners are typical (tt, 1.2 V,
-3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, wcs) and fast (ff, 1.32 V, 3.6 V, 125 C, bcs).
+schematics. The lin bench steps the column from a source through 6 kOhm and 2 pF with the reset level held at
+1.6 V, so its linearity covers the samplers and the core and leaves out the pixel, whose soft reset moves the
+reset level with the light. The channel's linearity with the pixel is not measured by it. The model's figures
+come from its bench run through `signoff sim` at each locked corner on this revision (as `make model-params`
+runs it), whose records are in `model/params/`. Corners are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V,
+3.0 V, -40 C, wcs) and fast (ff, 1.32 V, 3.6 V, 125 C, bcs).
 
 | Figure | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -35,12 +39,12 @@ revision (as `make model-params` runs it), whose records are in `model/params/`.
 | Code found by the search | 8 to 55 (budget) | 41 | 37 | 44 | gain bench, extracted | met |
 | Calibrated window, ns | 100 (budget) | 52.1 | 75.3 | 48.7 | gain bench, extracted | met |
 | Settling of a light step in one row, % of full output | 0.5 | 0.276 | 0.243 | 0.115 | chain bench, extracted | met |
-| Calibration time, clock cycles | 64 | 39.5 | 39.5 | 47.5 | chain bench, extracted | met |
+| Calibration time to DONE, clock cycles | 64 | 47.5 | 47.5 | 47.5 | runs outside CI; chain bench at fast, extracted | met |
 | Power per column, uW | 60 (budget 58) | 57.35 | | | chain bench, extracted | met |
 | Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | startup bench, extracted | met |
 | Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 113.3 | 106.2 | 121.8 | noise bench, extracted | met |
 | Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 131.4 | 122.9 | 141.1 | noise bench, extracted | met |
-| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.027 | 0.013 | 0.045 | lin bench, extracted | met |
+| Linearity of the samplers and core, 0 to 50 mV from a source, % of full output | 1 (stretch 0.5) | 0.027 | 0.013 | 0.045 | lin bench, extracted | met |
 | Row memory, % of full output | 0.1 | 0.129 | 0.202 | 0.228 | memory bench, extracted | missed |
 | Output reset residue, mV | 0.2 | 0.028 | 0.155 | 0.011 | memory bench, extracted | met |
 | Model's calibrated gain against the transistors', % | 2 | 0.51 | 0.60 | 0.74 | model bench, model and extracted | met |
@@ -52,6 +56,11 @@ revision (as `make model-params` runs it), whose records are in `model/params/`.
 | Unknown outputs after reset | 0 | 0 | | | reset test, RTL in Icarus | met |
 | Route violations of the search | 0 | 0 | | | OpenROAD flow | met |
 | Setup and hold slack of the search, ns | 0 | | 9.03 and 0.44 | 9.61 and 0.18 | OpenROAD flow, 5% derate | met |
+
+The search always ends at its sixth decision, so the calibration time depends on neither the code nor the
+corner. Runs outside CI read DONE at 47.55 cycles (the search's RTL in Icarus) and 47.56 cycles (the whole
+channel, extracted core, at the three locked corners). The chain bench's `cal_cycles`, the last change of
+CODE0..CODE5, reads 39.5 cycles for the odd codes at typical and slow, one decision before DONE.
 
 The logic rows come from `signoff sim signoff/readout.toml` on the benches logic, reset and flow on this
 revision. The planted faults were caught in both configurations, and the drawn core passed DRC and LVS, in
@@ -131,8 +140,9 @@ The top level `readout_column` has these ports. Row phases come from the sensor'
 ## Row timing
 
 Each 800 ns row runs the phases below, in ns from the row start (`scripts/row_timing.py` writes them for the
-benches). The ADC samples the outputs when the window closes and converts until 580 ns of the next row, which
-is why ORST cannot start earlier.
+benches). Each edge starts at the time given and takes 1 ns, and the benches drive every phase through 1 kOhm.
+The ADC samples the outputs when the window closes and converts until 580 ns of the next row, which is why ORST
+cannot start earlier.
 
 | Phase | High | What happens |
 |---|---|---|
@@ -145,6 +155,11 @@ is why ORST cannot start earlier.
 | SX | 600 to 795 | coupling capacitors' plates shorted, which presents the CDS difference to the gates |
 | WIN | 610 to 715 | window; the delay line closes it after T_S, WIN's fall at the latest |
 | CMPCLK | 720 to 790 | comparator decision, in calibration rows only; the search samples CMP at 750 |
+
+SSIG must be low before ORST rises, because ORST's kick on the inverters' gates reaches XN while the signal
+sampler is still on. In a run outside CI at ff, 1.32 V, 3.6 V, -40 C with 3 ns edges on the VDDH phases, a
+full-scale light step moved the next row's output by 0.55% of full output, beyond the settling limit of 0.5%
+(datasheet, Row timing).
 
 ## FIA core
 

@@ -67,8 +67,9 @@ search over its 6-bit code trims the gain to 4.0 V/V against a StrongARM compara
 
 ## Row timing
 
-The sensor's timing generator drives the phases below, in ns from the row start. The ADC samples the outputs
-when the window closes and converts until 580 ns of the next row, which is why ORST cannot start earlier.
+The sensor's timing generator drives the phases below, in ns from the row start. Each edge starts at the time
+given and takes 1 ns, and the benches drive every phase through 1 kOhm. The ADC samples the outputs when the
+window closes and converts until 580 ns of the next row, which is why ORST cannot start earlier.
 
 | Phase | High | What happens |
 |---|---|---|
@@ -82,6 +83,13 @@ when the window closes and converts until 580 ns of the next row, which is why O
 | WIN | 610 to 715 | window; the delay line closes it after T_S, WIN's fall at the latest |
 | CMPCLK | 720 to 790 | comparator decision, in calibration rows only; the search samples CMP at 750 |
 
+SSIG must be low before ORST rises. ORST's reset of the previous row's output kicks the inverters' gates, and
+the kick reaches XN through its coupling capacitor, which keeps part of it while the signal sampler is still
+on. In a run of the whole channel at ff, 1.32 V, 3.6 V, -40 C with bcs passives (extracted core, outside CI),
+a full-scale light step moved the next row's output by 0.55% of full output with 3 ns edges on the VDDH
+phases, beyond the settling limit of 0.5%. With the benches' 1 ns edges, where SSIG's fall and ORST's rise
+both start at 580 ns, it moved the output by 0.03%.
+
 ## Calibration
 
 RST_N is released at a row start. While RST_N is low and during the search, CAL is high, which points the
@@ -92,6 +100,11 @@ after the release are ignored, so a release off the row start does not decide on
 decisions DONE rises, CAL falls and RND adds half a code step. The code then holds until the next reset. A
 reset asserted during normal rows must last two rows, so that the first decision again follows a whole row
 with CAL high.
+
+With the code held, the gain follows temperature. In runs of the whole channel (extracted core, outside CI),
+the code found at typical moved the gain by -2.2% at 125 C and by +1.8% at -40 C. At the slow process and
+1.08 V, the code found at -40 C (37, 3.995 V/V) gave 3.839 V/V at 125 C, below the 3% band. A reset of two
+rows runs the search again, which the sensor's timing should do after such a change of temperature.
 
 ## Results
 
@@ -108,6 +121,11 @@ from block runs at the same corner. The runs are:
 - Comparator runs: the comparator bench on its own, schematic, at the locked corners and 20 mismatch samples
   at typical (design notes, Comparator).
 
+The lin bench steps the column from a source through 6 kOhm and 2 pF, with the reset level held at 1.6 V and
+only the signal level stepped. Its linearity therefore covers the samplers and the core and leaves out the
+pixel, whose soft reset moves the reset level with the light. The channel's linearity with the pixel is not
+measured by it.
+
 The sign-off's own table and its values file label the readout configuration's rows "schematic". The netlists
 that those runs simulated (`cells.spice` in each run folder) hold the FIA core as extracted by Magic, so the
 sources below come from the netlists.
@@ -119,10 +137,10 @@ sources below come from the netlists.
 | Code found by the search | 8 to 55 (budget) | 41 | 37 | 44 | extracted | CI A, gain |
 | Calibrated window, ns | 100 (budget) | 52.1 | 75.3 | 48.7 | extracted | CI A, gain |
 | Settling of a light step in one row, % of full output | 0.5 | 0.276 | 0.243 | 0.115 | extracted | CI A, chain |
-| Calibration time, clock cycles | 64 | 39.5 | 39.5 | 47.5 | extracted | CI A, chain |
+| Calibration time to DONE, clock cycles | 64 | 47.5 | 47.5 | 47.5 | RTL and extracted | runs outside CI; CI A, chain (fast) |
 | Power per column, uW | 60 | 57.35 | | | extracted | CI A, chain |
 | Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | extracted | CI A, startup |
-| Linearity, 0 to 50 mV, % of full output | 1 (stretch 0.5) | 0.027 | 0.013 | 0.045 | extracted | CI A, lin |
+| Linearity of the samplers and core, 0 to 50 mV from a source, % of full output | 1 (stretch 0.5) | 0.027 | 0.013 | 0.045 | extracted | CI A, lin |
 | Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 113.3 | 106.2 | 121.8 | extracted | CI A, noise |
 | Input-referred noise at 125 C, uVrms (estimate) | 150 (stretch 100) | 131.4 | 122.9 | 141.1 | extracted | CI A, noise |
 | Row memory, % of full output | 0.1 | 0.129 | 0.202 | 0.228 | extracted | CI A, memory (missed) |
@@ -134,6 +152,13 @@ sources below come from the netlists.
 | Input-referred noise at the corner's temperature, uVrms (estimate) | | 115.9 | 94.9 | 145.3 | model | model runs |
 | Column fixed-pattern gain before the trim, sigma/mean % | | 0.68 | 1.16 | 0.46 | model | model runs |
 | Column fixed-pattern gain after the trim, sigma/mean % | | 0.63 | 0.63 | 0.63 | model | model runs |
+
+The search always ends at its sixth decision, at 750 ns of the sixth row after a release at the row start,
+so the calibration time depends on neither the code nor the corner. Runs outside CI put DONE at 47.55 cycles
+(the search's RTL in Icarus, for codes 41, 37 and 44) and at 47.56 cycles (the whole channel, extracted core,
+at the three locked corners). The chain bench's `cal_cycles` reads the last change of CODE0..CODE5 instead,
+which is DONE's decision for an even code (44 at fast, 47.5 in CI A) and one decision earlier, 39.5 cycles,
+for an odd code (41 at typical, 37 at slow).
 
 The search logic has no corners of its own. Its figures come from the logic runs, where the search bench's
 comparator answers from the model's gain against code at each locked corner and the flow times the routed
