@@ -39,7 +39,7 @@ runs it), whose records are in `model/params/`. Corners are typical (tt, 1.2 V, 
 | Code found by the search | 8 to 55 (budget) | 41 | 37 | 44 | gain bench, extracted | met |
 | Calibrated window, ns | 100 (budget) | 52.1 | 75.3 | 48.7 | gain bench, extracted | met |
 | Settling of a light step in one row, % of full output | 0.5 | 0.276 | 0.243 | 0.115 | chain bench, extracted | met |
-| Calibration time to DONE, clock cycles | 64 | 47.5 | 47.5 | 47.5 | runs outside CI; chain bench at fast, extracted | met |
+| Calibration time to DONE, clock cycles | 64 | 47.5 | 47.5 | 47.5 | chain bench's log, extracted | met |
 | Power per column, uW | 60 (budget 58) | 57.35 | | | chain bench, extracted | met |
 | Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | startup bench, extracted | met |
 | Input-referred noise at 27 C, uVrms (estimate) | 150 (stretch 100) | 113.3 | 106.2 | 121.8 | noise bench, extracted | met |
@@ -58,9 +58,9 @@ runs it), whose records are in `model/params/`. Corners are typical (tt, 1.2 V, 
 | Setup and hold slack of the search, ns | 0 | | 9.03 and 0.44 | 9.61 and 0.18 | OpenROAD flow, 5% derate | met |
 
 The search always ends at its sixth decision, so the calibration time depends on neither the code nor the
-corner. Runs outside CI read DONE at 47.55 cycles (the search's RTL in Icarus) and 47.56 cycles (the whole
-channel, extracted core, at the three locked corners). The chain bench's `cal_cycles`, the last change of
-CODE0..CODE5, reads 39.5 cycles for the odd codes at typical and slow, one decision before DONE.
+corner. The chain bench's log (`t_done`) in the sign-off run of a fresh clone of commit d26843c reads DONE at
+47.50 cycles at all three corners. The chain bench's `cal_cycles`, the last change of CODE0..CODE5, reads 39.5
+cycles for the odd codes at typical and slow, one decision before DONE.
 
 The logic rows come from `signoff sim signoff/readout.toml` on the benches logic, reset and flow on this
 revision. The planted faults were caught in both configurations, and the drawn core passed DRC and LVS, in

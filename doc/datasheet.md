@@ -118,13 +118,16 @@ from block runs at the same corner. The runs are:
 - Model runs: the model's bench run through `signoff sim` at each locked corner on this revision, as `make
   model-params` runs it; its records are in `model/params/`.
 - Logic runs: `signoff sim signoff/readout.toml` on the benches logic, reset and flow, on this revision.
+- CI B: `.ci/run` on a fresh clone of commit d26843c, which changed only the documents. Its chain bench logs
+  DONE's rise (`t_done`) beside its figures.
 - Comparator runs: the comparator bench on its own, schematic, at the locked corners and 20 mismatch samples
   at typical (design notes, Comparator).
 
 The lin bench steps the column from a source through 6 kOhm and 2 pF, with the reset level held at 1.6 V and
 only the signal level stepped. Its linearity therefore covers the samplers and the core and leaves out the
-pixel, whose soft reset moves the reset level with the light. The channel's linearity with the pixel is not
-measured by it.
+pixel, whose soft reset moves the reset level with the light (from 2.002 to 1.937 V over the swing at fast, in
+a run outside CI with the pixel driving the column). The channel's linearity with the pixel is not measured by
+it.
 
 The sign-off's own table and its values file label the readout configuration's rows "schematic". The netlists
 that those runs simulated (`cells.spice` in each run folder) hold the FIA core as extracted by Magic, so the
@@ -137,7 +140,7 @@ sources below come from the netlists.
 | Code found by the search | 8 to 55 (budget) | 41 | 37 | 44 | extracted | CI A, gain |
 | Calibrated window, ns | 100 (budget) | 52.1 | 75.3 | 48.7 | extracted | CI A, gain |
 | Settling of a light step in one row, % of full output | 0.5 | 0.276 | 0.243 | 0.115 | extracted | CI A, chain |
-| Calibration time to DONE, clock cycles | 64 | 47.5 | 47.5 | 47.5 | RTL and extracted | runs outside CI; CI A, chain (fast) |
+| Calibration time to DONE, clock cycles | 64 | 47.5 | 47.5 | 47.5 | extracted | CI B, chain log |
 | Power per column, uW | 60 | 57.35 | | | extracted | CI A, chain |
 | Start-up, reservoir and clamped gates, mV | 1 | 0 | 0 | 0 | extracted | CI A, startup |
 | Linearity of the samplers and core, 0 to 50 mV from a source, % of full output | 1 (stretch 0.5) | 0.027 | 0.013 | 0.045 | extracted | CI A, lin |
@@ -154,11 +157,10 @@ sources below come from the netlists.
 | Column fixed-pattern gain after the trim, sigma/mean % | | 0.63 | 0.63 | 0.63 | model | model runs |
 
 The search always ends at its sixth decision, at 750 ns of the sixth row after a release at the row start,
-so the calibration time depends on neither the code nor the corner. Runs outside CI put DONE at 47.55 cycles
-(the search's RTL in Icarus, for codes 41, 37 and 44) and at 47.56 cycles (the whole channel, extracted core,
-at the three locked corners). The chain bench's `cal_cycles` reads the last change of CODE0..CODE5 instead,
-which is DONE's decision for an even code (44 at fast, 47.5 in CI A) and one decision earlier, 39.5 cycles,
-for an odd code (41 at typical, 37 at slow).
+so the calibration time depends on neither the code nor the corner. The chain bench's log in CI B puts DONE at
+47.50 cycles at all three corners. Its `cal_cycles` reads the last change of CODE0..CODE5 instead, which is
+DONE's decision for an even code (44 at fast, 47.5 in CI A) and one decision earlier, 39.5 cycles, for an odd
+code (41 at typical, 37 at slow).
 
 The search logic has no corners of its own. Its figures come from the logic runs, where the search bench's
 comparator answers from the model's gain against code at each locked corner and the flow times the routed
